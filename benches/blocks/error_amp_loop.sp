@@ -1,0 +1,48 @@
+Error amplifier loop gain
+.param rail=1.8 vout=1.2 iload=10m cout=1u esr=10m
+.param acvin33=0 acvin18=0 acprobe=0 acinj=0
+.include benches/blocks/error_amp_fixture.inc
+Iload out 0 dc {iload}
+.option method=gear reltol=1e-4
+.save all
+
+.control
+set num_threads=1
+echo "error_amp_loop: operating point"
+op
+print v(out) v(fb) v(gate33) v(gate18) v(xamp.y) v(xamp.folda) v(xamp.foldb) v(xamp.x33) v(xamp.x18) v(xamp.p33) v(xamp.q18) v(xamp.tail)
+let iamp33 = -i(vvin33)
+echo "vout = $&v(out)"
+echo "ivin33 = $&iamp33"
+
+echo "error_amp_loop: Tian probe, voltage injection"
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 20 1 100meg
+echo "error_amp_loop: Tian probe, current injection"
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 1 100meg
+
+let d = 2*(ac1.i(vprobe)*ac2.v(out) - ac1.v(out)*ac2.i(vprobe)) + ac1.v(out) + ac2.i(vprobe)
+let t = -1/(1-1/d)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac f_cross when tdb=0 fall=1
+meas ac pm_raw find tph when tdb=0 fall=1
+meas ac ph_low find tph at=1
+let pm = pm_raw + 180
+echo "crossover_hz = $&f_cross"
+echo "phase_margin_deg = $&pm"
+meas ac loop_gain_1hz_db find tdb at=1
+
+* Amplifier gain from FB to the active gate
+let adb = db((ac1.v(gate33)+ac1.v(gate18))/ac1.v(fb))
+meas ac amp_gain_1hz_db find adb at=1
+meas ac amp_gain_10k_db find adb at=10k
+meas ac amp_gain_100k_db find adb at=100k
+let aph = 180/pi*cph((ac1.v(gate33)+ac1.v(gate18))/ac1.v(fb))
+meas ac amp_phase_1hz find aph at=1
+meas ac amp_phase_100k find aph at=100k
+.endc
+.end

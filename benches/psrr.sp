@@ -1,0 +1,23 @@
+Polaris-ldo supply rejection from the active rail
+.include cells/polaris_ldo.spice
+.include cells/pass_array_33.spice
+.include cells/pass_array_18.spice
+.include benches/lib/harness.spice
+
+* 1.2 V at 10 mA, ripple on the active rail
+.param code=2 ac33={1 - rail18} ac18={rail18}
+VSENSE out sense 0
+ILOAD out 0 dc {iload}
+
+.control
+set num_threads=1
+op
+let vout = v(out)
+echo "vout = $&vout"
+ac dec 20 10 10meg
+let rej = -db(v(out))
+meas ac psrr10k_db find rej at=10k
+meas ac psrr1m_db find rej at=1meg
+meas ac psrr100_db find rej at=100
+.endc
+.end

@@ -1,0 +1,30 @@
+Polaris-ldo reverse current into VIN18
+.include cells/polaris_ldo.spice
+.include cells/pass_array_33.spice
+.include cells/pass_array_18.spice
+.include benches/lib/harness.spice
+
+* event 0: 2.5 V and 10 mA on the 3.3 V array, RAIL_SEL rises at 2.5 ms with VSEL still at 2.5 V
+* event 1: 1.3 V and 10 mA on the 1.8 V array, VIN18 falls to 0 in 10 us at 2.5 ms
+.param event=0
+.param rail={event > 0.5 ? 1.8 : 3.3} code={event > 0.5 ? 3 : 15} vset={1 + 0.1*code}
+.param b_rs_end=1 tpin={event > 0.5 ? 1 : 2.5m}
+.param tstep={event > 0.5 ? 2.5m : 1} v18end={event > 0.5 ? 0 : vin18}
+VSENSE out sense 0
+RLOAD out 0 {vset/10m}
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(out) i(VS18)
+tran 1u 3.5m
+let irev = i(VS18)
+let irev_pos = (irev > 0)*irev
+meas tran irev_peak max irev_pos from=2.5m to=3.5m
+meas tran qrev integ irev_pos from=2.5m to=3.5m
+let peak_ua = 1e6*irev_peak
+let charge_nc = 1e9*qrev
+echo "irev_peak_ua = $&peak_ua"
+echo "qrev_nc = $&charge_nc"
+.endc
+.end

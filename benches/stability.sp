@@ -1,0 +1,32 @@
+Polaris-ldo loop gain by Tian probe
+.include cells/polaris_ldo.spice
+.include cells/pass_array_33.spice
+.include cells/pass_array_18.spice
+.include benches/lib/harness.spice
+
+* top or bottom code of the rail
+.param code={top > 0.5 ? (rail < 2.5 ? 3 : 15) : 0}
+ILOAD out 0 dc {iload}
+
+* probe between OUT and SENSE
+VPROBE out sense dc 0 ac 1
+IPROBE 0 out dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let vout = v(out)
+echo "vout = $&vout"
+ac dec 40 0.01 100meg
+let vx1 = v(out)
+let ix1 = i(VPROBE)
+alter VPROBE acmag=0
+alter IPROBE acmag=1
+ac dec 40 0.01 100meg
+let vx2 = v(out)
+let ix2 = i(VPROBE)
+set wr_singlescale
+set wr_vecnames
+wrdata tian.txt ac1.vx1 ac1.ix1 vx2 ix2
+.endc
+.end

@@ -1,0 +1,148 @@
+* Error amplifier with gate followers
+.subckt error_amp VREF FB GATE33 GATE18 EN33 EN33B EN18 EN18B S2 S2B S3 S3B IBAMP VIN33 VIN18 VSS
+
+* Bias input and filtered NMOS line
+* 5 uA at the sink density, L=24u for matching with the fold sinks
+XMB0 IBAMP IBAMP VSS VSS sg13_hv_nmos w=15u l=24u ng=1
+* 16 MOhm with 110 pF puts the line corner below 100 Hz
+XRF1 IBAMP nb VSS rhigh w=0.5u l=541u b=9
+XCF1 nb VSS cap_cmim w=271u l=271u
+
+* Bypass the filters while both paths are off
+* Minimum size, only charges the filter capacitors
+XSB1 IBAMP EN33B nbyp VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XSB2 nbyp EN18B nb VSS sg13_hv_nmos w=1u l=0.5u ng=1
+
+* PMOS line
+* 2.5 uA from the filtered NMOS line
+XMB1 pb0 nb VSS VSS sg13_hv_nmos w=7.5u l=24u ng=1
+* 0.1 uA per square keeps every PMOS source in weak inversion for headroom
+XMB2 pb0 pb0 VIN33 VIN33 sg13_hv_pmos w=50u l=2u ng=2
+* 16 MOhm with 20 pF to the rail
+XRF2 pb0 pb VSS rhigh w=0.5u l=541u b=9
+XCF2 pb VIN33 cap_cmim w=115u l=115u
+* Minimum size, only charges the filter capacitor
+XSB3 pb0 EN33 pbyp VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
+XSB4 pbyp EN18 pb VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
+
+* Cascode bias
+* 2 uA into the cascode replica
+XMB3 ncas pb VIN33 VIN33 sg13_hv_pmos w=40u l=2u ng=2
+* Same density as the cascodes at 4 uA
+XMB4 ncas ncas ncr VSS sg13_hv_nmos w=10u l=1u ng=1
+* 2 uA x 220 kOhm sets the fold nodes near 0.45 V, above the sink Vdsat
+XRB1 ncr VSS VSS rhigh w=1u l=78u b=1
+* Holds the cascode gates still against the fold nodes
+XCB1 ncas VSS cap_cmim w=60u l=60u
+
+* Follower sink line for the 1.8 V path
+* 2 uA into the weak-inversion diode
+XMB5 nw pb VIN33 VIN33 sg13_hv_pmos w=40u l=2u ng=2
+* 0.1 uA per square so the sink holds down to 0.1 V
+XMB6 nw nw VSS VSS sg13_hv_nmos w=40u l=2u ng=4
+
+* Input pair
+* 10 uA tail
+XMT tail pb VIN33 VIN33 sg13_hv_pmos w=200u l=2u ng=10
+* 2000 um2 each for flicker noise, weak inversion for gm
+XM1 foldb FB tail tail sg13_hv_pmos w=400u l=5u ng=20
+XM2 folda VREF tail tail sg13_hv_pmos w=400u l=5u ng=20
+
+* Fold sinks
+* 8 uA each, 576 um2 and W/L of 1 for low flicker and thermal noise
+XMSA folda nb VSS VSS sg13_hv_nmos w=24u l=24u ng=2
+XMSB foldb nb VSS VSS sg13_hv_nmos w=24u l=24u ng=2
+
+* Integrator output into the fold node
+* Up to 5 uA below 0.9 V gate drive, within the integrator swing
+XMI folda y VSS VSS sg13_hv_nmos w=10u l=4u ng=1
+
+* Cascodes
+* Weak inversion, low VGS keeps the fold nodes low
+XMCB pmir ncas foldb VSS sg13_hv_nmos w=20u l=1u ng=2
+XMC33 x33 cg33 folda VSS sg13_hv_nmos w=20u l=1u ng=2
+XMC18 x18 cg18 folda VSS sg13_hv_nmos w=20u l=1u ng=2
+
+* Output mirror
+* 3 uA, long for output resistance well above the gain resistor
+XMPD pmir pmir VIN33 VIN33 sg13_hv_pmos w=12u l=4u ng=1
+XMP33 x33 mg33 VIN33 VIN33 sg13_hv_pmos w=12u l=4u ng=1
+XMP18 x18 mg18 VIN33 VIN33 sg13_hv_pmos w=12u l=4u ng=1
+
+* Integrator
+* 120 nA tail sets the integrator gm near 1.5 uS
+XMYT ytail pb VIN33 VIN33 sg13_hv_pmos w=2.4u l=2u ng=1
+* 800 um2 each for flicker noise below the integrator zero
+XMY1 y FB ytail ytail sg13_hv_pmos w=80u l=10u ng=4
+XMY2 yd VREF ytail ytail sg13_hv_pmos w=80u l=10u ng=4
+* 1280 um2 each, the mirror flicker dominates below the integrator zero
+XMY3 yd yd VSS VSS sg13_hv_nmos w=16u l=40u ng=2
+XMY4 y yd VSS VSS sg13_hv_nmos w=16u l=40u ng=2
+* 60 pF puts the zero near 450 Hz
+XCY y VSS cap_cmim w=200u l=200u
+
+* Integrator reset level
+* 1 uA into a copy of the integrator device
+XMB7 yreset pb VIN33 VIN33 sg13_hv_pmos w=20u l=2u ng=1
+XMB8 yreset yreset VSS VSS sg13_hv_nmos w=10u l=4u ng=1
+
+* Hold the integrator while both paths are off
+* Minimum size, series pair needs both paths off
+XSY1 y EN33B ym VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XSY2 ym EN18B yreset VSS sg13_hv_nmos w=1u l=0.5u ng=1
+
+* Enables of the 3.3 V path
+* Minimum size switches on bias gates
+XSC33A ncas EN33 cg33 VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XSC33B cg33 EN33B VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XSM33A pmir EN33B mg33 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
+XSM33B mg33 EN33 VIN33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
+XSR33A nb EN33 rg33 VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XSR33B rg33 EN33B VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XSF33A pb EN33B fg33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
+XSF33B fg33 EN33 VIN33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
+* Holds the follower off, 2 um for a firm pull against the cascode
+XSX33 x33 EN33 VIN33 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
+
+* Gate drive of the 3.3 V path
+* Replica of the follower
+XMR33 p33 p33 VIN33 VIN33 sg13_hv_pmos w=50u l=0.5u ng=5
+* 10 uA replica sink
+XMR33S p33 rg33 VSS VSS sg13_hv_nmos w=30u l=24u ng=2
+* Gain resistor, 0.8 and 0.4 of the base segment added at the top codes
+XR33C p33 s33a VSS rhigh w=0.5u l=46u b=3
+XR33B s33a s33b VSS rhigh w=0.5u l=46u b=1
+XR33A s33b x33 VSS rhigh w=0.5u l=58u b=3
+* Segment shorts, large VSG at the top of the resistor
+XSS3 p33 S3 s33a VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
+XSS2 s33a S2 s33b VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
+* Follower, gm of 0.2 mS puts the GATE33 pole near 10 MHz
+XMF33 VSS x33 GATE33 GATE33 sg13_hv_pmos w=50u l=0.5u ng=5
+* 10 uA follower source
+XMF33S GATE33 fg33 VIN33 VIN33 sg13_hv_pmos w=200u l=2u ng=10
+
+* Enables of the 1.8 V path
+* Minimum size switches on bias gates
+XSC18A ncas EN18 cg18 VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XSC18B cg18 EN18B VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XSM18A pmir EN18B mg18 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
+XSM18B mg18 EN18 VIN33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
+XSQ18A pb EN18B qg18 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
+XSQ18B qg18 EN18 VIN33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
+XSS18A nw EN18 sg18 VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XSS18B sg18 EN18B VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+* Parks the replica node on VIN18 so the follower is off and no body diode conducts
+XSX18 q18 EN18B VIN18 VSS sg13_hv_nmos w=2u l=0.5u ng=1
+
+* Gate drive of the 1.8 V path
+* 12 uA, weak inversion leaves the node 0.15 V below VIN33
+XMQ18 q18 qg18 VIN33 VIN33 sg13_hv_pmos w=240u l=2u ng=12
+* Replica of the follower
+XMR18 q18 q18 VIN18 VIN18 sg13_hv_nmos w=25u l=0.5u ng=5
+* Gain resistor
+XR18 q18 x18 VSS rhigh w=0.5u l=58u b=3
+* Follower, gm of 0.2 mS puts the GATE18 pole near 6 MHz
+XMF18 VIN33 x18 GATE18 GATE18 sg13_hv_nmos w=25u l=0.5u ng=5
+* 10 uA follower sink
+XMF18S GATE18 sg18 VSS VSS sg13_hv_nmos w=200u l=2u ng=20
+.ends error_amp

@@ -1,0 +1,38 @@
+* Polaris-ldo regulator
+.subckt polaris_ldo VIN33 VIN18 DVDD VSS OUT SENSE EN RAIL_SEL VSEL0 VSEL1 VSEL2 VSEL3
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+
+* input level shifters
+XLEN EN ENL ENLB DVDD VIN33 VSS lvlshift
+XLRS RAIL_SEL RSEL RSELB DVDD VIN33 VSS lvlshift
+XLV0 VSEL0 S0 S0B DVDD VIN33 VSS lvlshift
+XLV1 VSEL1 S1 S1B DVDD VIN33 VSS lvlshift
+XLV2 VSEL2 S2 S2B DVDD VIN33 VSS lvlshift
+XLV3 VSEL3 S3 S3B DVDD VIN33 VSS lvlshift
+XLT0 TRIM0 T0 T0B DVDD VIN33 VSS lvlshift
+XLT1 TRIM1 T1 T1B DVDD VIN33 VSS lvlshift
+XLT2 TRIM2 T2 T2B DVDD VIN33 VSS lvlshift
+XLT3 TRIM3 T3 T3B DVDD VIN33 VSS lvlshift
+XLT4 TRIM4 T4 T4B DVDD VIN33 VSS lvlshift
+
+* reference and start-up
+XBG VIN33 VSS T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B BOKB KICK VBG VREF IBAMP IBDRV IBSU bandgap
+XSU VIN33 VIN18 VSS ENL RSEL RSELB VBG KICK IBSU BOK BOKB startup
+
+* feedback and amplifier
+XFB SENSE FB S0 S0B S1 S1B S2 S2B S3 S3B VSS fb_string
+XEA VREF FB GATE33 GATE18 EN33 EN33B EN18 EN18B S2 S2B S3 S3B IBAMP VIN33 VIN18 VSS error_amp
+
+* rail selection and pass arrays
+XRD RSEL RSELB BOK BOKB OUT GATE33 GATE18 VMAX18 EN33 EN33B EN18 EN18B IBDRV VIN33 VIN18 VSS rail_driver
+XP33 OUT GATE33 VIN33 VIN33 pass_array_33
+XP18 OUT GATE18 VIN18 VMAX18 pass_array_18
+
+* estimated wire loads
+* Routing estimates, removed block by block as the core is drawn and extracted.
+CW_GATE33 GATE33 VSS 300f
+CW_GATE18 GATE18 VSS 400f
+CW_FB FB VSS 50f
+CW_VREF VREF VSS 50f
+CW_OUT OUT VSS 1p
+.ends polaris_ldo

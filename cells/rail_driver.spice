@@ -1,0 +1,131 @@
+* Rail-select driver and VMAX18 selector
+.subckt rail_driver RSEL RSELB BOK BOKB OUT GATE33 GATE18 VMAX18 EN33 EN33B EN18 EN18B IBDRV VIN33 VIN18 VSS
+
+* Bias from IBDRV
+* long devices for a clean 1 uA mirror in weak inversion
+XMB1 IBDRV IBDRV VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMB2 NP IBDRV VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMB3 NP NP VIN33 VIN33 sg13_hv_pmos w=2u l=4u ng=1
+
+* Divide OUT and VIN18 by two
+* 1 MOhm each side keeps the load on OUT and VIN18 near 1 uA and the input common mode
+* below 1.25 V, where the PMOS pair has headroom at VIN33 3.0 V
+XRA1 OUT VA VSS rhigh w=0.5u l=40u b=7
+XRA2 VA VSS VSS rhigh w=0.5u l=40u b=7
+XRB1 VIN18 VB VSS rhigh w=0.5u l=40u b=7
+XRB2 VB VSS VSS rhigh w=0.5u l=40u b=7
+
+* Compare OUT with VIN18 - 0.1 V
+* The VB side is three times wider, so the pair balances with VA about 60 mV (n Ut ln 3) below VB.
+* This gives the 0.1 V margin at the inputs, and OUT = VIN18 = 0 reads as OUT high.
+XMT CS NP VIN33 VIN33 sg13_hv_pmos w=2u l=4u ng=1
+XMI1 D1 VA CS CS sg13_hv_pmos w=4u l=1u ng=1
+XMI2 D2 VB CS CS sg13_hv_pmos w=4u l=1u ng=1
+XMI3 D2 VB CS CS sg13_hv_pmos w=4u l=1u ng=1
+XMI4 D2 VB CS CS sg13_hv_pmos w=4u l=1u ng=1
+* Add about 0.1 uA to the diode side while OUT reads low
+* gives about 30 mV of hysteresis at the inputs, so a slow OUT does not chatter at the threshold
+XMY1 NY NP VIN33 VIN33 sg13_hv_pmos w=0.5u l=10u ng=1
+XMY2 D1 OLB NY VIN33 sg13_hv_pmos w=0.5u l=0.45u ng=1
+* mirror load, long for matching
+XML1 D1 D1 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XML2 D2 D1 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+
+* Gain stage and buffers
+* half the bias current is enough to drive one inverter
+XMS1 CO NP VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
+XMS2 CO D2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+* minimum inverters
+XMS3 OLB CO VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
+XMS4 OLB CO VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMS5 OL OLB VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
+XMS6 OL OLB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* Sense that GATE33 is off
+* 1/500 of the 3.3 V array against 0.25 uA, so the gate reads off once the array carries under 125 uA
+XMD33 D33 GATE33 VIN33 VIN33 sg13_hv_pmos w=4u l=0.45u ng=1
+XMK33 D33 IBDRV VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
+XMK34 G33OFF D33 VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
+XMK35 G33OFF D33 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* Sense that GATE18 is off
+* 1/500 of the 1.8 V array against 0.25 uA. D18 only reaches VMAX18, so a current-source-loaded
+* inverter with a threshold near one NMOS VT lifts it to VIN33.
+XMD18 D18 GATE18 VMAX18 VMAX18 sg13_hv_pmos w=8u l=0.45u ng=1
+XMK18 D18 IBDRV VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
+XMK19 G18OFF NP VIN33 VIN33 sg13_hv_pmos w=0.5u l=4u ng=1
+XMK20 G18OFF D18 VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+
+* Enable the 3.3 V follower: EN33B = NAND(BOK, RSELB, G18OFF)
+* minimum gates on VIN33
+XMG1 EN33B BOK VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
+XMG2 EN33B RSELB VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
+XMG3 EN33B G18OFF VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
+XMG4 EN33B BOK N331 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMG5 N331 RSELB N332 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMG6 N332 G18OFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* Slow the enable edges to some 20 ns: a sharp edge couples through the off pull into the
+* gate and on into the rail through the array's gate capacitance.
+XMG7 EN33 EN33B VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
+XMG8 EN33 EN33B VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
+
+* Enable the 1.8 V follower: EN18B = NAND(BOK, RSEL, OL, G33OFF)
+* The comparator term acts whatever the state of BOK.
+XMH1 EN18B BOK VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
+XMH2 EN18B RSEL VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
+XMH3 EN18B OL VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
+XMH4 EN18B G33OFF VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
+XMH5 EN18B BOK N181 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMH6 N181 RSEL N182 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMH7 N182 OL N183 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMH8 N183 G33OFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* slow edges as for EN33
+XMH9 EN18 EN18B VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
+XMH10 EN18 EN18B VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
+
+* Pull GATE33 off
+* swings 3 pF to VIN33 within 100 ns, and holds against the follower's residual drive
+XMP33 GATE33 EN33 VIN33 VIN33 sg13_hv_pmos w=4u l=0.45u ng=1
+
+* Pull GATE18 off with about 15 uA
+* The array returns most of its gate charge to VIN18, so a hard pull shows up there as a
+* current spike. A mirror from IBDRV sets the pull instead, 15 times a 1 uA reference from
+* VMAX18, which still moves the gate 0.3 V in some 200 ns.
+XMR PG18 PG18 VMAX18 VMAX18 sg13_hv_pmos w=1u l=1u ng=1
+XMP18 GATE18 PG18 VMAX18 VMAX18 sg13_hv_pmos w=15u l=1u ng=3
+* reference sink, on while EN18 is low
+XMRS PG18 IBDRV NR VSS sg13_hv_nmos w=2u l=4u ng=1
+XMRE NR EN18B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* release, shorts the mirror gate to VMAX18 while EN18 is high
+XMRR PG18 EN18B VMAX18 VMAX18 sg13_hv_pmos w=1u l=0.45u ng=1
+* bias-free keeper that turns the array off before IBDRV is up
+XMRK GATE18 EN18 VMAX18 VMAX18 sg13_hv_pmos w=0.5u l=10u ng=1
+
+* Pick the VMAX18 source: GA = NAND(OL, BOK, GB), GB = NAND(OLB, BOK, GA)
+* Cross-coupled NANDs give break-before-make, so OUT and VIN18 are never joined. Long devices
+* slow the switch edges, which would otherwise kick VMAX18 and through the array's junctions VIN18.
+XMV1 GA OL VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
+XMV2 GA BOK VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
+XMV3 GA GB VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
+XMV4 GA OL NA1 VSS sg13_hv_nmos w=1u l=4u ng=1
+XMV5 NA1 BOK NA2 VSS sg13_hv_nmos w=1u l=4u ng=1
+XMV6 NA2 GB VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XMV7 GB OLB VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
+XMV8 GB BOK VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
+XMV9 GB GA VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
+XMV10 GB OLB NB1 VSS sg13_hv_nmos w=1u l=4u ng=1
+XMV11 NB1 BOK NB2 VSS sg13_hv_nmos w=1u l=4u ng=1
+XMV12 NB2 GA VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+
+* Switch VMAX18 to VIN18 or OUT
+* full VIN33 gate drive, sized to recharge GATE18 through the off pull without a sag in VMAX18
+XMSA VMAX18 GA VIN18 VMAX18 sg13_hv_pmos w=10u l=0.45u ng=2
+XMSB VMAX18 GB OUT VMAX18 sg13_hv_pmos w=10u l=0.45u ng=2
+
+* Hold VMAX18 near the higher rail while BOK is low
+* small cross-coupled pair, it only carries n-well leakage
+XMSC VMAX18 OUT VIN18 VMAX18 sg13_hv_pmos w=2u l=0.45u ng=1
+XMSD VMAX18 VIN18 OUT VMAX18 sg13_hv_pmos w=2u l=0.45u ng=1
+* reservoir for the GATE18 pull during a changeover
+XCV VMAX18 VSS cap_cmim w=20u l=20u
+.ends rail_driver

@@ -1,0 +1,63 @@
+"""Trim word from one reading of VOUT at 27 C."""
+
+import math
+
+BITS = 5
+NOMINAL_WORD = 16
+
+# relative VREF step of one trim code, from the bandgap schematic at tt
+STEP_PCT = 0.25
+
+# readings further off than this are a test fault, not a part to trim
+PLAUSIBLE_PCT = 15.0
+
+
+class TrimError(ValueError):
+    """A reading that cannot be trimmed."""
+
+
+def _reading(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise TrimError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number) or number <= 0:
+        raise TrimError(f"{name} must be a positive finite voltage, got {value!r}")
+    return number
+
+
+def trim_word(measured, target, word=NOMINAL_WORD, step_pct=STEP_PCT):
+    """Return the trim word that brings VOUT from measured to target.
+
+    measured was read with the given word applied. VOUT scales with VREF, and
+    each code moves VREF by step_pct percent, so the correction in codes is the
+    relative error divided by the step, rounded to the nearest code and clamped
+    to the 5-bit range.
+    """
+    measured = _reading(measured, "measured VOUT")
+    target = _reading(target, "target VOUT")
+    if not 0 <= int(word) < 2**BITS or int(word) != word:
+        raise TrimError(f"word must be an integer from 0 to {2**BITS - 1}, got {word!r}")
+    if not step_pct > 0:
+        raise TrimError(f"step must be positive, got {step_pct!r}")
+    error_pct = 100 * (measured - target) / target
+    if abs(error_pct) > PLAUSIBLE_PCT:
+        raise TrimError(f"VOUT {measured:.4f} V is {error_pct:+.1f} % from {target:.4f} V")
+
+    # correct in codes
+    codes = -error_pct / step_pct
+    return max(0, min(2**BITS - 1, int(word) + round(codes)))
+
+
+def worst_error_pct(readings):
+    """Return the largest absolute error in percent over (measured, target) pairs."""
+    worst = None
+    for measured, target in readings:
+        measured = _reading(measured, "measured VOUT")
+        target = _reading(target, "target VOUT")
+        error = abs(100 * (measured - target) / target)
+        if worst is None or error > worst:
+            worst = error
+    if worst is None:
+        raise TrimError("no readings")
+    return worst
