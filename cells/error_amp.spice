@@ -85,11 +85,18 @@ XCY y VSS cap_cmim w=200u l=200u
 * 1 uA into a copy of the integrator device
 XMB7 yreset pb VIN33 VIN33 sg13_hv_pmos w=20u l=2u ng=1
 XMB8 yreset yreset VSS VSS sg13_hv_nmos w=10u l=4u ng=1
+* Ten more copies of the pair while both paths are off
+* The 1 uA level alone needs some 40 us to charge CY after the bias comes up, which is after bok
+* at a fast ramp. The integrator then starts from 0 V, below its working range, and settles late.
+XMB7H yreset pb yh1 VIN33 sg13_hv_pmos w=200u l=2u ng=10
+XSH1 yh1 EN33 yh2 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
+XSH2 yh2 EN18 VIN33 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
+XMB8H yreset yreset VSS VSS sg13_hv_nmos w=100u l=4u ng=10
 
 * Hold the integrator while both paths are off
-* Minimum size, series pair needs both paths off
-XSY1 y EN33B ym VSS sg13_hv_nmos w=1u l=0.5u ng=1
-XSY2 ym EN18B yreset VSS sg13_hv_nmos w=1u l=0.5u ng=1
+* Series pair needs both paths off, 4 um so CY follows the reset level within a microsecond
+XSY1 y EN33B ym VSS sg13_hv_nmos w=4u l=0.5u ng=1
+XSY2 ym EN18B yreset VSS sg13_hv_nmos w=4u l=0.5u ng=1
 
 * Enables of the 3.3 V path
 * Minimum size switches on bias gates

@@ -95,10 +95,11 @@ XNN3 nn2 v33ok nn3 VSS sg13_hv_nmos w=2u l=1u ng=1
 XNN4 nn3 railok nn4 VSS sg13_hv_nmos w=2u l=1u ng=1
 
 * Rise delay of bias ok
-* Delay the rise of BOK by about 5 us with a tail-sized sink into 0.6 pF. The VIN33 comparator
-* is slower than the current check while VBG comes up, and would otherwise let a short pulse out.
+* Delay the rise of BOK by about 40 us with a tail-sized sink into 4.7 pF. The VIN33 comparator
+* is slower than the current check while VBG comes up, and the amplifier's filtered bias and
+* integrator reset level need that long to settle once the core current is in range.
 XNDL nn4 nb VSS VSS sg13_hv_nmos w=1u l=8u ng=1
-XCDL nandb VSS cap_cmim w=20u l=20u
+XCDL nandb VSS cap_cmim w=56u l=56u
 
 * Output buffers
 XPI7 BOK nandb VIN33 VIN33 sg13_hv_pmos w=2u l=1u ng=1
