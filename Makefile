@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG = signoff/polaris_ldo.toml
 
-.PHONY: setup vout test unit signoff lock clean
+.PHONY: setup vout test unit signoff crossings lock clean
 
 # install the Python test runner
 setup:
@@ -23,6 +23,10 @@ unit: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# block benches at the corner crossings, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # refresh the copy of the locked limits
 lock:
