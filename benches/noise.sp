@@ -14,10 +14,29 @@ set num_threads=1
 op
 let vout = v(out)
 echo "vout = $&vout"
-noise v(out) VS33 dec 20 10 100k
+noise v(out) VS33 dec 20 10 100k 1
 setplot noise2
 let vn = 1e6*onoise_total
 echo "vn_uvrms = $&vn"
-print all > noise_contributions.txt
+
+* bias path densities
+* The amplifier's bias lines with their filters and mirrors, the gate-level current sources, and
+* the IBAMP mirror of the bandgap. Each device's own integrated total is not used, because for
+* the kit's compiled models it does not add up to the onoise_total of the run.
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_bias.txt onoise_spectrum onoise_n.xdut.xea.xmb0.nsg13_hv_nmos onoise_n.xdut.xea.xmb1.nsg13_hv_nmos
++ onoise_n.xdut.xea.xmb2.nsg13_hv_pmos onoise_n.xdut.xea.xmb3.nsg13_hv_pmos
++ onoise_n.xdut.xea.xmb4.nsg13_hv_nmos onoise_n.xdut.xea.xmb5.nsg13_hv_pmos
++ onoise_n.xdut.xea.xmb6.nsg13_hv_nmos onoise_n.xdut.xea.xmb7.nsg13_hv_pmos
++ onoise_n.xdut.xea.xmb8.nsg13_hv_nmos onoise_n.xdut.xea.xmb7h.nsg13_hv_pmos
++ onoise_n.xdut.xea.xmb8h.nsg13_hv_nmos onoise_n.xdut.xea.xmr33s.nsg13_hv_nmos
++ onoise_n.xdut.xea.xmq18.nsg13_hv_pmos onoise_n.xdut.xea.xmf33s.nsg13_hv_pmos
++ onoise_n.xdut.xea.xmf18s.nsg13_hv_nmos onoise_n.xdut.xea.xsb1.nsg13_hv_nmos
++ onoise_n.xdut.xea.xsb2.nsg13_hv_nmos onoise_n.xdut.xea.xsb3.nsg13_hv_pmos
++ onoise_n.xdut.xea.xsb4.nsg13_hv_pmos onoise_n.xdut.xea.xrf1.nr1 onoise_n.xdut.xea.xrf2.nr1
++ onoise_n.xdut.xea.xrb1.nr1 onoise_r.xdut.xea.xcf1.r1 onoise_r.xdut.xea.xcf2.r1 onoise_r.xdut.xea.xcb1.r1
++ onoise_n.xdut.xbg.xpam.nsg13_hv_pmos onoise_n.xdut.xbg.xcam.nsg13_hv_pmos
 .endc
 .end

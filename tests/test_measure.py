@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from measure import loop, transient, wrdata
+from measure import loop, spectrum, transient, wrdata
 
 
 # loop gain
@@ -152,3 +152,38 @@ def test_wrdata_missing_vector_fails(tmp_path):
     path.write_text(" time v(out)\n 0 1\n 1e-6 1\n 2e-6 1\n")
     with pytest.raises(wrdata.WrdataError):
         wrdata.read(path, ["v(sense)"])
+
+
+# band-limited noise
+
+def test_flat_density_over_band():
+    # 1 nV/sqrt(Hz) from 10 Hz to 100 kHz
+    frequencies = log_grid(1, 1e6, per_decade=50)
+    densities = [1e-9] * len(frequencies)
+    assert spectrum.band_rms(frequencies, densities, 10, 100e3) == pytest.approx(
+        1e-9 * math.sqrt(100e3 - 10), rel=1e-3)
+
+
+def test_band_rms_scales_with_density_not_its_square():
+    frequencies = log_grid(10, 1e5, per_decade=20)
+    single = spectrum.band_rms(frequencies, [1e-9] * len(frequencies), 10, 1e5)
+    double = spectrum.band_rms(frequencies, [2e-9] * len(frequencies), 10, 1e5)
+    assert double == pytest.approx(2 * single)
+
+
+def test_record_short_of_band_fails():
+    frequencies = log_grid(100, 1e5, per_decade=20)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.band_rms(frequencies, [1e-9] * len(frequencies), 10, 1e5)
+
+
+def test_falling_frequencies_fail():
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.band_rms([10, 1e5, 1e3], [1e-9, 1e-9, 1e-9], 10, 1e5)
+
+
+def test_root_sum_square_in_both_orders():
+    assert spectrum.root_sum_square([3, 4]) == pytest.approx(5)
+    assert spectrum.root_sum_square([4, 3]) == pytest.approx(5)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.root_sum_square([])
