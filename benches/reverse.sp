@@ -19,7 +19,7 @@ set num_threads=1
 save v(out) i(VS18)
 tran 1u 3.5m
 let irev = i(VS18)
-let irev_pos = (irev > 0)*irev
+let irev_pos = (irev + abs(irev))/2
 meas tran irev_peak max irev_pos from=2.5m to=3.5m
 meas tran qrev integ irev_pos from=2.5m to=3.5m
 let peak_ua = 1e6*irev_peak

@@ -101,20 +101,18 @@ XMRR PG18 EN18B VMAX18 VMAX18 sg13_hv_pmos w=1u l=0.45u ng=1
 * bias-free keeper that turns the array off before IBDRV is up
 XMRK GATE18 EN18 VMAX18 VMAX18 sg13_hv_pmos w=0.5u l=10u ng=1
 
-* Pick the VMAX18 source: GA = NAND(OL, BOK, GB), GB = NAND(OLB, BOK, GA)
+* Pick the VMAX18 source: GA = NAND(OL, GB), GB = NAND(OLB, GA)
 * Cross-coupled NANDs give break-before-make, so OUT and VIN18 are never joined. Long devices
 * slow the switch edges, which would otherwise kick VMAX18 and through the array's junctions VIN18.
+* The choice follows the comparator alone. Gated by BOK it let VMAX18 float down with a
+* collapsing VIN18 once bok fell, and the array then conducted from OUT into VIN18.
 XMV1 GA OL VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
-XMV2 GA BOK VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
 XMV3 GA GB VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
-XMV4 GA OL NA1 VSS sg13_hv_nmos w=1u l=4u ng=1
-XMV5 NA1 BOK NA2 VSS sg13_hv_nmos w=1u l=4u ng=1
+XMV4 GA OL NA2 VSS sg13_hv_nmos w=1u l=4u ng=1
 XMV6 NA2 GB VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 XMV7 GB OLB VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
-XMV8 GB BOK VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
 XMV9 GB GA VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
-XMV10 GB OLB NB1 VSS sg13_hv_nmos w=1u l=4u ng=1
-XMV11 NB1 BOK NB2 VSS sg13_hv_nmos w=1u l=4u ng=1
+XMV10 GB OLB NB2 VSS sg13_hv_nmos w=1u l=4u ng=1
 XMV12 NB2 GA VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 
 * Switch VMAX18 to VIN18 or OUT
@@ -122,7 +120,7 @@ XMV12 NB2 GA VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 XMSA VMAX18 GA VIN18 VMAX18 sg13_hv_pmos w=10u l=0.45u ng=2
 XMSB VMAX18 GB OUT VMAX18 sg13_hv_pmos w=10u l=0.45u ng=2
 
-* Hold VMAX18 near the higher rail while BOK is low
+* Hold VMAX18 near the higher rail while the bias is down
 * small cross-coupled pair, it only carries n-well leakage
 XMSC VMAX18 OUT VIN18 VMAX18 sg13_hv_pmos w=2u l=0.45u ng=1
 XMSD VMAX18 VIN18 OUT VMAX18 sg13_hv_pmos w=2u l=0.45u ng=1

@@ -5,8 +5,8 @@ import math
 BITS = 5
 NOMINAL_WORD = 16
 
-# relative VREF step of one trim code, from the bandgap schematic at tt
-STEP_PCT = 0.25
+# relative VREF step of one trim code, the mean of the bandgap trim bench at tt
+STEP_PCT = 0.28
 
 # readings further off than this are a test fault, not a part to trim
 PLAUSIBLE_PCT = 15.0
