@@ -1,0 +1,95 @@
+# Polaris-ldo
+
+Polaris-ldo is a low-noise linear regulator on IHP SG13G2 for the synthesizer
+and VCO of a radio transceiver. It delivers 1.0 to 2.5 V in 0.1 V steps at 0.1
+to 10 mA into an external 0.47 to 2.2 uF capacitor, and it draws that current
+from the chip's 3.3 V rail or, for outputs up to 1.3 V, from its 1.8 V rail. A
+static pin selects the rail. Two sg13_hv PMOS pass arrays, one on each rail,
+share one error amplifier and one reference, so a 1.2 V load served from
+1.8 V does not burn 2.1 V in the pass device. The reference, amplifier and
+drivers always run from the 3.3 V rail. VOUT is trimmed once in production at
+27 C with a 5-bit word.
+
+The design exists as hand-written SPICE subcircuits of kit devices, one block
+a file in `cells/`. It is not drawn yet, and every figure below comes from the
+schematic.
+
+## Block diagram
+
+```
+ EN RAIL_SEL VSEL[3:0] TRIM[4:0]   (DVDD logic levels)
+        |
+   lvlshift x11 ------------------------------------------+
+        | (VIN33 levels)                                  |
+ startup --bok--> bandgap --VBG--> divider --> rhigh --+--> VREF (0.5 V)
+   | kick, soft-start release          (5-bit trim)    = cap_cmim
+   |                                                        |
+   |                     +------------ error_amp <----------+
+   |                     |   PMOS-input folded cascode  <--- FB <-- fb_string <-- SENSE
+   |                     |   PMOS follower --> GATE33 --> pass_array_33 (VIN33) --+
+   |                     |   NMOS follower --> GATE18 --> pass_array_18 (VIN18) --+--> OUT
+   +---> rail_driver: off-gate pulls, follower enables, VMAX18 = max(VIN18, OUT),
+                      break-before-make between the arrays
+```
+
+The amplifier has a fast path of about 37 dB, which sets the load-step
+response and the supply rejection, and a slow integrating path that brings the
+DC gain above 80 dB. Each gate is its rail less I x R, with a matched replica
+beside its follower, so the gate follows its rail and both paths behave alike.
+The top VSEL bits shorten the 3.3 V path's gain resistor, which raises the
+fast gain at the upper codes where the feedback factor is small.
+
+## Ports
+
+| Port | Type | Range | Function |
+|---|---|---|---|
+| VIN33 | supply | 3.0 to 3.6 V | Always-on rail. Feeds the reference, amplifier, drivers and the 3.3 V pass array |
+| VIN18 | supply | 1.62 to 1.98 V, may be absent | Feeds the 1.8 V pass array |
+| DVDD | supply | 1.08 to 1.32 V | Logic level of the digital inputs |
+| VSS | ground | | Common ground |
+| OUT | output | 1.0 to 2.5 V, 0.1 to 10 mA | Regulated output with 0.47 to 2.2 uF, 5 to 100 mOhm ESR |
+| SENSE | input | | Feedback input, tied to OUT at the load |
+| EN | DVDD input | | 1 enables. 0 holds both arrays off and restarts the soft-start |
+| RAIL_SEL | DVDD input | | 0 selects the 3.3 V array, 1 the 1.8 V array |
+| VSEL[3:0] | DVDD inputs | | VOUT = 1.0 V + 0.1 V x code. Codes 0 to 3 only on the 1.8 V rail |
+| TRIM[4:0] | DVDD inputs | | Reference trim, 16 is nominal, about 0.28 % a step |
+
+The selected rail counts as present above 2.6 V (VIN33) and 1.45 V (VIN18).
+Below that both arrays are off and the soft-start waits.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The project needs ngspice, GNU make, Python 3 with pytest, the IHP SG13G2 kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command, installed on
+the machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
+
+Run the regulator at the typical corner and print VOUT:
+
+    make vout
+
+Run the unit tests and the whole sign-off run, as CI does:
+
+    make test
+
+`make crossings` runs each block's shortest testbench at the crossings of the
+specification's ranges, outside CI, and writes the corner crossings page in
+`doc/`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One subcircuit a file: the seven leaves, the two pass arrays and the top cell |
+| `benches/` | Testbenches of the whole regulator, the harness they share, the power-up driver and post scripts |
+| `benches/blocks/` | Testbenches of single blocks |
+| `trim/` | Production trim procedure |
+| `measure/` | Measurements used by the post scripts |
+| `signoff/` | Sign-off configuration, the copy of the specification limits, and the pending list |
+| `doc/` | Design review, corner crossings and notes on each design failure met |
+| `tests/` | Unit tests of the Python code |
