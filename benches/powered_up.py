@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # row parameters that signoff passes to a command bench
 PARAMETERS = ("rail", "top", "iload", "cout", "esr")
 
-# only needs to reach the basin of the powered-up operating point
-POWER_UP = "tran 2u 1m"
+# 1 ms left the state outside the basin of the operating point at ss_cold
+POWER_UP = "tran 1u 2.5m"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][0-9.]*(?:[eE][-+]?[0-9]+)?)\b", re.MULTILINE)
 IC_LINE = re.compile(r"^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", re.MULTILINE)
