@@ -17,3 +17,8 @@ the second pass, whose operating point then converges in one step. Any fall
 back to a transient operating point fails the run. The accuracy bench needs an
 operating point at every code and temperature, and the nodesets of one power-up
 only reach the codes next to it, which is why that row is not measured yet.
+
+A power-up of 1 ms, tried to shorten the sign-off run, left the state outside
+the basin at ss_cold, where the soft-start is slowest, and several stability
+runs there fell back to a transient operating point. The power-up is back at
+2.5 ms, which converged at ss_cold in a two-pass run at the 1.3 V code.
