@@ -59,7 +59,28 @@ Below that both arrays are off and the soft-start waits.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic, in the CI run (`.ci/run` on a clean
+clone) of commit 4020154 on 2026-12-23. They are the worst over the row's
+conditions at each corner. A dash is a run that gave no figure, and such rows
+stand in `signoff/pending` with the reason.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_typical, VOUT error at 1.2 V, 10 mA | at most 1.5 % | 0.134 % | | |
+| noise, 10 Hz to 100 kHz at 1.2 V, 10 mA | at most 60 uVrms | 36.3 | 31.3 | 41.0 |
+| bias path share of the noise (budget 5 uVrms) | | 1.3 | 1.0 | 2.7 |
+| psrr_10k from the active rail | at least 40 dB | 52.2 | 53.3 | 47.9 |
+| psrr_1meg (stretch) | at least 30 dB | 33.0 | 29.0 | 37.3 |
+| dropout, error at 250 mV headroom | at most 1 % | 0.145 | - | 0.202 |
+| load_step at 1.2 V | at most 30 mV | 14.8 | 10.3 | 22.7 |
+| load_step_top at 2.5 V and 1.3 V | at most 30 mV | 14.2 | - | 21.8 |
+| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.43 | 1.21 | 0.36 |
+| quiescent, no load | at most 150 uA | 90.0 | | |
+
+Row phase_margin reads 55.6 degrees at worst at tt. The start-up rows, the
+rail-change row and the ss_cold and ff_hot stability runs had not all finished
+when this table was written. Row accuracy is not measured yet, because the
+reading transient of its bench stops at tt.
 
 ## Set-up and use
 
