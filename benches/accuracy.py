@@ -8,34 +8,177 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.powered_up import BenchError, assemble, nodesets, prepare, simulate  # noqa: E402
+from benches.powered_up import (  # noqa: E402
+    STATE_ATTEMPTS, BenchError, nodesets, prepare, row_parameters, simulate, simulate_tran, variant)
 from trim import trim_word, worst_error_pct  # noqa: E402
 
 # production reading: 1.2 V on the 3.3 V rail at 1 mA and 27 C
+READ_RAIL = 3.3
 READ_CODE = 2
 READ_LOAD = 1e-3
+TRIM_TEMP = 27
 NOMINAL_WORD = 16
 
-# codes and loads checked after the trim, at 27 C on the 3.3 V rail
-CHECK_CODES = range(4)
+# valid codes of each rail, loads and temperature sweeps of the check
+CODES = {1.8: range(4), 3.3: range(16)}
 CHECK_LOADS = (0.1e-3, 10e-3)
+SWEEPS = ("dc temp 27 -40 -33.5", "dc temp 27 85 29")
 
-# a second run of the same sample must land this close to the reading
-REDRAW_PCT = 0.05
+# the state run must repeat the reading transient this closely before the word is applied
+REDRAW_PCT = 0.01
 
-BODY = [
-    ".include cells/polaris_ldo.spice",
-    ".include cells/pass_array_33.spice",
-    ".include cells/pass_array_18.spice",
-    ".include benches/lib/harness.spice",
-    f".param trim={NOMINAL_WORD} code={READ_CODE} rail=3.3",
-    "VSENSE out sense 0",
-    f"ILOAD out 0 dc {READ_LOAD}",
-]
+# recorded states, each within two codes of the codes whose check runs start from it
+GROUPS = {(3.3, 2): range(5), (1.8, 2): range(4), (3.3, 6): range(5, 9), (3.3, 10): range(9, 13),
+          (3.3, 14): range(13, 16)}
+
+# power-up at the reading point, then plateaus with the trim word applied
+POWER_UP = 1.4e-3
+READ_WINDOW = 0.1e-3
+FIRST_PLATEAU = 200e-6
+RAIL_PLATEAU = 200e-6
+CODE_PLATEAU = 100e-6
+EDGE = 10e-9
+PIN_RAMP = 20e-6
+STOP_AHEAD = 15e-6
+
 TITLE = "Polaris-ldo trim reading and check"
+HARNESS = ROOT / "benches/lib/harness.spice"
+CELLS = [".include cells/polaris_ldo.spice", ".include cells/pass_array_33.spice",
+         ".include cells/pass_array_18.spice"]
 
-ROW = re.compile(r"^row (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
+# electronic load set by the voltage of iset, falling to zero at 0 V
+LOAD = ["VSENSE out sense 0",
+        f"VISET iset 0 dc {READ_LOAD}",
+        "BLOAD out 0 i=v(iset)*v(out)/sqrt(v(out)*v(out) + 4e-4)"]
+
+ROW = re.compile(r"^row (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
 READING = re.compile(r"^vread = (\S+)\s*$", re.MULTILINE)
+TRANSIENT = re.compile(r"^vtran = (\S+)\s*$", re.MULTILINE)
+
+
+def schedule():
+    """Return the (rail, code, end time) plateaus of the state run after the reading."""
+    plateaus = []
+    end = POWER_UP + FIRST_PLATEAU
+    previous = None
+    for rail, code in GROUPS:
+        if previous is not None:
+            end += CODE_PLATEAU if rail == previous else RAIL_PLATEAU
+        plateaus.append((rail, code, end))
+        previous = rail
+    return plateaus
+
+
+def pin_pwl(name, node, levels, dvdd, ramp):
+    """Return a pin source that follows levels, a list of (start time, 0 or 1)."""
+    points = [(0.0, 0.0), (ramp, levels[0][1] * dvdd)]
+    for (start, level), (_, before) in zip(levels[1:], levels):
+        if level != before:
+            points += [(start, before * dvdd), (start + EDGE, level * dvdd)]
+    text = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+    return f"{name} {node} 0 dc {levels[0][1] * dvdd:.6g} pwl({text})"
+
+
+def replace_pins(pins, dvdd):
+    """Return the harness with the named pin sources following their levels."""
+    lines = []
+    for line in HARNESS.read_text().splitlines():
+        name = line.split()[0] if line.split() else ""
+        if name in pins:
+            node, levels = pins[name]
+            lines.append(pin_pwl(name, node, levels, dvdd, PIN_RAMP))
+        else:
+            lines.append(line)
+    return lines
+
+
+def state_body(word, dvdd):
+    """Return the circuit of the state run: the reading point, then the word and every group."""
+    plateaus = [(READ_RAIL, READ_CODE, POWER_UP)] + schedule()
+    starts = [0.0] + [end for _, _, end in plateaus[:-1]]
+    pins = {"VPRS": ("prs", [(start, int(rail < 2.5)) for start, (rail, _, _) in zip(starts, plateaus)])}
+    for bit in range(4):
+        pins[f"VPV{bit}"] = (f"pv{bit}", [(start, (code >> bit) & 1)
+                                         for start, (_, code, _) in zip(starts, plateaus)])
+    for bit in range(5):
+        pins[f"VPT{bit}"] = (f"pt{bit}", [(0.0, (NOMINAL_WORD >> bit) & 1), (POWER_UP, (word >> bit) & 1)])
+    return [*CELLS, *replace_pins(pins, dvdd), *LOAD]
+
+
+def deck(body, control, extra=()):
+    """Return a whole deck at this corner and sample, at the trim temperature."""
+    return "\n".join([
+        TITLE,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        *[line.replace(".include ", f".include {ROOT}/", 1) if line.startswith(".include cells") else line
+          for line in body],
+        *extra,
+        ".control",
+        *control,
+        ".endc",
+        *row_parameters(),
+        f".temp {TRIM_TEMP}",
+        ".end",
+        "",
+    ])
+
+
+def read_window():
+    """Return the meas line of VOUT over the end of the power-up."""
+    return (f"meas tran vtran avg v(out) from={POWER_UP - READ_WINDOW:.9g} to={POWER_UP - STOP_AHEAD:.9g}")
+
+
+def read_vout(workdir):
+    """Power up at the reading point with the nominal word and return VOUT and its transient mean."""
+    body = [*CELLS, *HARNESS.read_text().splitlines(),
+            f".param trim={NOMINAL_WORD} code={READ_CODE} rail={READ_RAIL}", *LOAD]
+    control = ["set num_threads=1", "save v(out)", f"tran 10u {POWER_UP - STOP_AHEAD:.9g}", read_window(),
+               'echo "vtran = $&vtran"', "wrnodev read.ic"]
+    output = simulate_tran("powerup", lambda scale, options: deck(*variant(body, control, scale, options)),
+                           workdir, STATE_ATTEMPTS)
+    transient = TRANSIENT.search(output)
+    if not transient:
+        raise BenchError("powerup: no VOUT reading")
+    (workdir / "read.nodeset").write_text("\n".join(nodesets((workdir / "read.ic").read_text())) + "\n")
+    output = simulate("read", deck([*body, ".include read.nodeset"],
+                                   ["set num_threads=1", "op", 'echo "vread = $&v(out)"']), workdir)
+    match = READING.search(output)
+    if not match:
+        raise BenchError("read: no VOUT reading")
+    return float(match.group(1)), float(transient.group(1))
+
+
+def record_states(word, workdir, dvdd):
+    """Repeat the reading, apply the word, and write the state of each group's plateau."""
+    plateaus = schedule()
+    control = ["set num_threads=1", "save v(out)"]
+    for index, (rail, code, end) in enumerate(plateaus):
+        if index == 0:
+            control += [f"stop when time > {end - STOP_AHEAD:.9g}", f"tran 10u {plateaus[-1][2]:.9g}"]
+        elif index < len(plateaus) - 1:
+            control += ["delete all", f"stop when time > {end - STOP_AHEAD:.9g}", "resume"]
+        else:
+            control += ["delete all", "resume"]
+        control.append(f"wrnodev state_{rail}_{code}.ic")
+    control += [read_window(), 'echo "vtran = $&vtran"']
+    body = state_body(word, dvdd)
+    output = simulate_tran("states", lambda scale, options: deck(*variant(body, control, scale, options)),
+                           workdir, STATE_ATTEMPTS)
+    transient = TRANSIENT.search(output)
+    if not transient:
+        raise BenchError("states: no repeated reading")
+    for rail, code, _ in plateaus:
+        state = workdir / f"state_{rail}_{code}.ic"
+        (workdir / f"state_{rail}_{code}.nodeset").write_text("\n".join(nodesets(state.read_text())) + "\n")
+    return float(transient.group(1))
+
+
+def point_body(rail, code, word):
+    """Return the circuit of a check run from the state recorded at one rail and code."""
+    harness = HARNESS.read_text().splitlines()
+    return [*CELLS, *harness, f".param trim={word} code={code} rail={rail}", *LOAD,
+            f".include state_{rail}_{code}.nodeset"]
 
 
 def pin_lines(source, bits, value, dvdd):
@@ -43,32 +186,19 @@ def pin_lines(source, bits, value, dvdd):
     return [f"alter {source}{bit} dc = {dvdd if (value >> bit) & 1 else 0}" for bit in range(bits)]
 
 
-def read_vout(workdir):
-    """Power up at the reading point and return VOUT and the end state."""
-    control = ["set num_threads=1", "save v(out)", "tran 1u 2.5m",
-               "meas tran vread avg v(out) from=2.4m to=2.5m", 'echo "vread = $&vread"',
-               "wrnodev powerup.ic"]
-    output = simulate("read", assemble(TITLE, BODY, control), workdir)
-    match = READING.search(output)
-    if not match:
-        raise BenchError("read: no VOUT reading")
-    return float(match.group(1)), nodesets((workdir / "powerup.ic").read_text())
-
-
-def check(word, state, workdir, dvdd):
-    """Return the rows (code, load, VOUT) of the check, the nominal-word reading first."""
-    control = ["set num_threads=1", "op", f'echo "row {READ_CODE} {READ_LOAD} $&v(out)"']
-    control += pin_lines("VPT", 5, word, dvdd)
-    for code in CHECK_CODES:
-        control += pin_lines("VPV", 4, code, dvdd)
-        for load in CHECK_LOADS:
-            control += [f"alter ILOAD dc = {load}", "op", f'echo "row {code} {load} $&v(out)"']
-    (workdir / "powerup.nodeset").write_text("\n".join(state) + "\n")
-    output = simulate("check", assemble(TITLE, BODY, control, [".include powerup.nodeset"]), workdir)
+def check(rail, start, code, word, workdir, dvdd):
+    """Return the rows (rail, code, load, highest, lowest VOUT) of one code."""
+    control = ["set num_threads=1", "save v(out)", *pin_lines("VPV", 4, code, dvdd)]
+    for load in CHECK_LOADS:
+        control.append(f"alter VISET dc = {load}")
+        for sweep in SWEEPS:
+            control += [sweep, "let high = vecmax(v(out))", "let low = vecmin(v(out))",
+                        f'echo "row {rail} {code} {load} $&high $&low"']
+    output = simulate(f"check_{rail}_{code}", deck(point_body(rail, start, word), control), workdir)
     rows = [tuple(float(field) for field in match) for match in ROW.findall(output)]
-    expected = 1 + len(CHECK_CODES) * len(CHECK_LOADS)
-    if len(rows) != expected:
-        raise BenchError(f"check: expected {expected} rows, got {len(rows)}")
+    if len(rows) != len(CHECK_LOADS) * len(SWEEPS):
+        raise BenchError(f"check {rail} V code {code}: expected {len(CHECK_LOADS) * len(SWEEPS)} rows, "
+                         f"got {len(rows)}")
     return rows
 
 
@@ -77,27 +207,34 @@ def main():
     dvdd = float(os.environ["SIGNOFF_DVDD"])
     prepare(workdir)
 
-    # read VOUT at 27 C with the nominal word
+    # read VOUT at 27 C with the nominal word and trim
     print(f"accuracy: reading VOUT at code {READ_CODE} after power-up", flush=True)
-    measured, state = read_vout(workdir)
+    measured, reading_transient = read_vout(workdir)
     target = 1.0 + 0.1 * READ_CODE
     word = trim_word(measured, target, word=NOMINAL_WORD)
     print(f"accuracy: VOUT {measured:.5f} V, trim word {word}", flush=True)
 
-    # check the low codes with the word applied
-    rows = check(word, state, workdir, dvdd)
+    # repeat the power-up, apply the word and record a state for each group of codes
+    print("accuracy: applying the word and stepping through both rails at 27 C", flush=True)
+    repeated = record_states(word, workdir, dvdd)
 
-    # show that the check run drew the same sample as the reading
-    redraw = abs(100 * (rows[0][2] - measured) / measured)
+    # show that the state run drew the same sample as the reading
+    redraw = abs(100 * (repeated - reading_transient) / reading_transient)
     if redraw > REDRAW_PCT:
-        raise BenchError(f"check run moved the untrimmed reading by {redraw:.3f} %")
+        raise BenchError(f"the state run moved the untrimmed reading by {redraw:.4f} %")
 
-    # judge the trimmed readings against their codes
-    readings = [(vout, 1.0 + 0.1 * code) for code, _, vout in rows[1:]]
+    # check every code from -40 to 85 C with the word applied
+    readings = []
+    for (rail, start), codes in GROUPS.items():
+        for code in codes:
+            print(f"accuracy: checking {rail} V code {code} from the state at code {start}", flush=True)
+            rows = check(rail, start, code, word, workdir, dvdd)
+            readings += [(vout, 1.0 + 0.1 * code) for row in rows for vout in row[3:]]
+
     print(f"redraw_pct = {redraw:.4g}")
     print(f"trim_word = {word}")
     print(f"untrimmed_pct = {abs(100 * (measured - target) / target):.4g}")
-    print(f"err_low_codes_27c_pct = {worst_error_pct(readings):.4g}")
+    print(f"err_pct = {worst_error_pct(readings):.4g}")
 
 
 if __name__ == "__main__":

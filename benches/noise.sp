@@ -7,7 +7,9 @@ Polaris-ldo output noise
 * 1.2 V at 10 mA
 .param code=2
 VSENSE out sense 0
-ILOAD out 0 dc {iload}
+* electronic load: iload down to 0.1 V, falling to zero at 0 V so that the power-up cannot pull OUT
+* below ground; its small-signal conductance is 4 uS at 1.0 V and 10 mA
+BLOAD out 0 i={iload}*v(out)/sqrt(v(out)*v(out) + 4e-4)
 
 .control
 set num_threads=1

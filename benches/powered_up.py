@@ -9,14 +9,26 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# row parameters that signoff passes to a command bench
-PARAMETERS = ("rail", "top", "iload", "cout", "esr")
+# ngspice stops some long transients with "timestep too small", mostly at a comparator or
+# latch flip in the start-up, the rail driver or a rail change. The stops move with small
+# changes of the run, even with the vectors it saves. A stopped transient runs again saving
+# every vector, then with a finer step cap, and last with first-order gear, which takes several
+# times as long. A run whose end state alone is used loosens the truncation error on that try.
+FIGURE_ATTEMPTS = ((1.0, ()), (1.0, ("save all",)), (0.6, ("save all",)),
+                   (1.0, ("save all", ".option maxord=1")))
+STATE_ATTEMPTS = ((1.0, ()), (1.0, ("save all",)), (0.6, ("save all",)),
+                  (1.0, ("save all", ".option maxord=1 trtol=50")))
 
-# 1 ms left the state outside the basin of the operating point at ss_cold
-POWER_UP = "tran 1u 2.5m"
+# Only the end state is used, so a 10 us step cap will do. A state 0.7 % short of VOUT after
+# 1.2 ms at ss_cold on the 2.5 V code, 2.2 uF and 0.1 mA still converged in one operating point.
+POWER_UP = "tran 10u 1.5m"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][0-9.]*(?:[eE][-+]?[0-9]+)?)\b", re.MULTILINE)
 IC_LINE = re.compile(r"^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", re.MULTILINE)
+PARAM_LINE = re.compile(r"^\.param\s+\S.*$", re.MULTILINE | re.IGNORECASE)
+TRAN_LINE = re.compile(r"^(\s*\.?tran)\s+(\S+)\s+(\S+)((?:\s+\S+)*)\s*$", re.IGNORECASE)
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+STOP = "Timestep too small"
 
 
 class BenchError(RuntimeError):
@@ -81,21 +93,73 @@ def simulate(name, text, workdir):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out,
                                 stderr=subprocess.STDOUT, check=False)
     output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for sign in ("Error", "Timestep too small", "Transient op started", "aborted"):
+    for sign in (STOP, "Error", "Transient op started", "aborted"):
         if sign in output:
             raise BenchError(f"{name}: ngspice reported '{sign}', see {log}")
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
     return output
+
+
+def spice_number(text):
+    """Return the value of a plain SPICE number such as 2.5m or 1e-6."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise BenchError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def scale_steps(lines, scale):
+    """Scale the step and the step cap of every tran line, leaving the stop times alone."""
+    if scale == 1.0:
+        return list(lines)
+    scaled = []
+    for line in lines:
+        match = TRAN_LINE.match(line)
+        if not match:
+            scaled.append(line)
+            continue
+        command, step, stop, rest = match.groups()
+        fields = rest.split()
+        step = f"{spice_number(step) * scale:.4g}"
+        if len(fields) >= 2:
+            fields[1] = f"{spice_number(fields[1]) * scale:.4g}"
+        scaled.append(" ".join([command, step, stop, *fields]))
+    return scaled
+
+
+def variant(body, control, scale, options):
+    """Return the body and control lines of one attempt at a transient."""
+    if "save all" in options:
+        control = ["save all" if line.strip().lower().startswith("save ") else line for line in control]
+    extra = [option for option in options if option.startswith(".option")]
+    return [*scale_steps(body, scale), *extra], scale_steps(control, scale)
+
+
+def simulate_tran(name, build, workdir, attempts=FIGURE_ATTEMPTS):
+    """Run the deck that build(scale, options) returns, once more after each stop."""
+    for attempt, (scale, options) in enumerate(attempts):
+        try:
+            return simulate(name, build(scale, options), workdir)
+        except BenchError as error:
+            if STOP not in str(error) or attempt == len(attempts) - 1:
+                raise
+            (workdir / f"{name}.log").rename(workdir / f"{name}.stop{attempt}.log")
+            scale, options = attempts[attempt + 1]
+            print(f"{name}: the transient stopped early, see {name}.stop{attempt}.log; running it again "
+                  f"with the step cap scaled by {scale} {', '.join(options)}", flush=True)
+    raise BenchError(f"{name}: no attempt left")
+
+
+def row_parameters():
+    """Return the .param lines of the header, to be set again after the deck's defaults."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    return PARAM_LINE.findall(header)
 
 
 def assemble(title, body, control, extra=()):
     """Return a whole deck at this corner, sample and row."""
-    overrides = []
-    for parameter in PARAMETERS:
-        value = os.environ.get(f"SIGNOFF_{parameter.upper()}")
-        if value is not None:
-            overrides.append(f".param {parameter}={value}")
+    overrides = row_parameters()
     return "\n".join([
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -122,8 +186,19 @@ def power_up(title, body, workdir):
     """Power the regulator up in a transient and return its end state as nodesets."""
     print("powered_up: power-up transient", flush=True)
     control = ["set num_threads=1", "save v(out)", POWER_UP, "wrnodev powerup.ic"]
-    simulate("powerup", assemble(title, body, control), workdir)
+    simulate_tran("powerup", lambda scale, options: assemble(
+        title, *variant(body, control, scale, options)), workdir, STATE_ATTEMPTS)
     return nodesets((workdir / "powerup.ic").read_text())
+
+
+def run_post(script):
+    """Run a post script in the project's root and pass on what it prints."""
+    result = subprocess.run([sys.executable, str(ROOT / script)], check=False,
+                            capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{script} exited with {result.returncode}")
 
 
 def main(arguments):
@@ -144,12 +219,7 @@ def main(arguments):
 
     # run the deck's post script on the same folder
     if len(arguments) == 2:
-        result = subprocess.run([sys.executable, str(ROOT / arguments[1])], check=False,
-                                capture_output=True, text=True)
-        sys.stdout.write(result.stdout)
-        sys.stderr.write(result.stderr)
-        if result.returncode != 0:
-            raise BenchError(f"{arguments[1]} exited with {result.returncode}")
+        run_post(arguments[1])
 
 
 if __name__ == "__main__":

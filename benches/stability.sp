@@ -6,7 +6,9 @@ Polaris-ldo loop gain by Tian probe
 
 * top or bottom code of the rail
 .param code={top > 0.5 ? (rail < 2.5 ? 3 : 15) : 0}
-ILOAD out 0 dc {iload}
+* electronic load: iload down to 0.1 V, falling to zero at 0 V so that the power-up cannot pull OUT
+* below ground; its small-signal conductance is 4 uS at 1.0 V and 10 mA
+BLOAD out 0 i={iload}*v(out)/sqrt(v(out)*v(out) + 4e-4)
 
 * probe between OUT and SENSE
 VPROBE out sense dc 0 ac 1

@@ -6,7 +6,8 @@ Polaris-ldo power-up with soft-start
 
 * top or bottom code of the rail, 0.1 mA load
 .param code={top > 0.5 ? (rail < 2.5 ? 3 : 15) : 0}
-.param vset={1 + 0.1*code} tstop=4m
+* DVDD and the pins ramp with the rails
+.param vset={1 + 0.1*code} tstop=4m tdvdd={tramp}
 VSENSE out sense 0
 RLIGHT out 0 {vset/0.1m}
 

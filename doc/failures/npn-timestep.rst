@@ -1,18 +1,26 @@
-Timestep too small at power-up
-==============================
+Timestep too small in long transients
+=====================================
 
-Seen in the regulation, iq and load-step benches of the whole regulator, at
-random times during or after power-up: ngspice stopped with "Timestep too
-small", naming an npn13G2 of the bandgap or a level-shifter latch node. The
-block benches of the same cells ran through.
+Seen in whole-regulator transients, most often at ss_cold: ngspice cut the
+time step to below 1e-17 s and stopped, naming an npn13G2 of the bandgap, a
+pin node or a level-shifter latch node. The block benches of the same cells
+ran through.
 
-Cause. The stops moved with unrelated changes and with the time step, which
-points to the solver rather than to the circuit. Several nodes sit between two
-series switches that are both off, so their only path to the rest of the
-circuit is the minimum conductance of the simulator.
+Cause. The stops sit at the switching events of the regulator. At ss_cold on
+the 2.5 V code every run stopped near 0.39 ms, as OUT crossed VIN18 - 0.1 V
+and the rail driver's comparator flipped. Others came at 16 us in the rail
+ramp at ss_cold, at 140 us as bias-ok rose at tt, and 90 us after a rail
+change. Once a step fails there, second-order gear does not recover at any
+smaller step, and a small change of the step history lets the same run pass.
+Default tolerances, gmin, trap, rshunt and slower comparator buffers did not
+remove the stops. First-order gear (maxord=1) ran through every stopped case
+tried, at up to ten times the run time.
 
-Fix. The sign-off configuration runs every simulation with
-``method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e12``. The shunt of
-1 TOhm on every node gives those nodes a defined level at 1 pA/V, below the
-leakage of the real switches. With it the failing iq and load-step runs at tt
-pass. A stop that remains is listed as a pending row, never skipped.
+Fix. The benches of the whole regulator run through benches/powered_up.py and
+benches/whole_deck.py, which run a stopped transient again, first with its
+step cap scaled by 0.6 and then with first-order gear. A transient whose end
+state alone is used (a power-up before a small-signal analysis, the accuracy
+bench's state run) also loosens the truncation tolerance on that last try.
+Each stopped attempt keeps its log in the run folder, and a run whose last
+attempt stops fails. The 1 TOhm shunt on every node, tried first, cured some
+stops at tt but kept every ss_cold power-up from converging, and was taken out.
