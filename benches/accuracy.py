@@ -27,15 +27,17 @@ SWEEPS = ("dc temp 27 -40 -33.5", "dc temp 27 85 29")
 # the state run must repeat the reading transient this closely before the word is applied
 REDRAW_PCT = 0.01
 
-# recorded states, each within two codes of the codes whose check runs start from it
-GROUPS = {(3.3, 2): range(5), (1.8, 2): range(4), (3.3, 6): range(5, 9), (3.3, 10): range(9, 13),
-          (3.3, 14): range(13, 16)}
+# order of the recorded states: down from the reading code, across to the 1.8 V rail, back up
+ORDER = [(3.3, 2), (3.3, 1), (3.3, 0), (1.8, 0), (1.8, 1), (1.8, 2), (1.8, 3),
+         *[(3.3, code) for code in range(3, 16)]]
 
 # power-up at the reading point, then plateaus with the trim word applied
+# VOUT falls at only 1 V/ms into 1 uF at the reading load, so a lower code or a rail change
+# gets the long plateau.
 POWER_UP = 1.4e-3
 READ_WINDOW = 0.1e-3
 FIRST_PLATEAU = 200e-6
-RAIL_PLATEAU = 200e-6
+LONG_PLATEAU = 200e-6
 CODE_PLATEAU = 100e-6
 EDGE = 10e-9
 PIN_RAMP = 20e-6
@@ -60,12 +62,12 @@ def schedule():
     """Return the (rail, code, end time) plateaus of the state run after the reading."""
     plateaus = []
     end = POWER_UP + FIRST_PLATEAU
-    previous = None
-    for rail, code in GROUPS:
-        if previous is not None:
-            end += CODE_PLATEAU if rail == previous else RAIL_PLATEAU
+    for index, (rail, code) in enumerate(ORDER):
+        if index:
+            previous_rail, previous_code = ORDER[index - 1]
+            upward = rail == previous_rail and code > previous_code
+            end += CODE_PLATEAU if upward else LONG_PLATEAU
         plateaus.append((rail, code, end))
-        previous = rail
     return plateaus
 
 
@@ -181,20 +183,15 @@ def point_body(rail, code, word):
             f".include state_{rail}_{code}.nodeset"]
 
 
-def pin_lines(source, bits, value, dvdd):
-    """Return alter lines that set a bus of pin sources to value."""
-    return [f"alter {source}{bit} dc = {dvdd if (value >> bit) & 1 else 0}" for bit in range(bits)]
-
-
-def check(rail, start, code, word, workdir, dvdd):
-    """Return the rows (rail, code, load, highest, lowest VOUT) of one code."""
-    control = ["set num_threads=1", "save v(out)", *pin_lines("VPV", 4, code, dvdd)]
+def check(rail, code, word, workdir):
+    """Return the rows (rail, code, load, highest, lowest VOUT) of one code from its state."""
+    control = ["set num_threads=1", "save v(out)"]
     for load in CHECK_LOADS:
         control.append(f"alter VISET dc = {load}")
         for sweep in SWEEPS:
             control += [sweep, "let high = vecmax(v(out))", "let low = vecmin(v(out))",
                         f'echo "row {rail} {code} {load} $&high $&low"']
-    output = simulate(f"check_{rail}_{code}", deck(point_body(rail, start, word), control), workdir)
+    output = simulate(f"check_{rail}_{code}", deck(point_body(rail, code, word), control), workdir)
     rows = [tuple(float(field) for field in match) for match in ROW.findall(output)]
     if len(rows) != len(CHECK_LOADS) * len(SWEEPS):
         raise BenchError(f"check {rail} V code {code}: expected {len(CHECK_LOADS) * len(SWEEPS)} rows, "
@@ -214,7 +211,7 @@ def main():
     word = trim_word(measured, target, word=NOMINAL_WORD)
     print(f"accuracy: VOUT {measured:.5f} V, trim word {word}", flush=True)
 
-    # repeat the power-up, apply the word and record a state for each group of codes
+    # repeat the power-up, apply the word and record a state at every code
     print("accuracy: applying the word and stepping through both rails at 27 C", flush=True)
     repeated = record_states(word, workdir, dvdd)
 
@@ -225,11 +222,10 @@ def main():
 
     # check every code from -40 to 85 C with the word applied
     readings = []
-    for (rail, start), codes in GROUPS.items():
-        for code in codes:
-            print(f"accuracy: checking {rail} V code {code} from the state at code {start}", flush=True)
-            rows = check(rail, start, code, word, workdir, dvdd)
-            readings += [(vout, 1.0 + 0.1 * code) for row in rows for vout in row[3:]]
+    for rail, code in ORDER:
+        print(f"accuracy: checking {rail} V code {code}", flush=True)
+        rows = check(rail, code, word, workdir)
+        readings += [(vout, 1.0 + 0.1 * code) for row in rows for vout in row[3:]]
 
     print(f"redraw_pct = {redraw:.4g}")
     print(f"trim_word = {word}")

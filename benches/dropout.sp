@@ -11,10 +11,11 @@ VSENSE out sense 0
 RLOAD out 0 {vset/10m}
 
 .option method=gear reltol=1e-4
+* the figures are plateau means, so a 5 us step cap will do
 .control
 set num_threads=1
 save v(out) v(vin33) v(vin18)
-tran 1u 3.5m
+tran 5u 3.5m
 meas tran vnominal avg v(out) from=2.3m to=2.5m
 meas tran vdrop avg v(out) from=3.3m to=3.5m
 meas tran vrail33 avg v(vin33) from=3.3m to=3.5m

@@ -9,10 +9,11 @@ Polaris-ldo quiescent current
 VSENSE out sense 0
 
 .option method=gear reltol=1e-4
+* the figures are plateau means, so a 5 us step cap will do
 .control
 set num_threads=1
 save i(VS33) i(VS18) i(VSD) v(out)
-tran 1u 3m
+tran 5u 3m
 meas tran i33 avg i(VS33) from=2.8m to=3m
 meas tran i18 avg i(VS18) from=2.8m to=3m
 meas tran idd avg i(VSD) from=2.8m to=3m

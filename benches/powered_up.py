@@ -10,14 +10,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # ngspice stops some long transients with "timestep too small", mostly at a comparator or
-# latch flip in the start-up, the rail driver or a rail change. The stops move with small
-# changes of the run, even with the vectors it saves. A stopped transient runs again saving
-# every vector, then with a finer step cap, and last with first-order gear, which takes several
-# times as long. A run whose end state alone is used loosens the truncation error on that try.
-FIGURE_ATTEMPTS = ((1.0, ()), (1.0, ("save all",)), (0.6, ("save all",)),
-                   (1.0, ("save all", ".option maxord=1")))
-STATE_ATTEMPTS = ((1.0, ()), (1.0, ("save all",)), (0.6, ("save all",)),
-                  (1.0, ("save all", ".option maxord=1 trtol=50")))
+# latch flip in the start-up, the rail driver or a rail change. A stopped transient runs again
+# with a finer step cap and then with first-order gear, which takes several times as long. A
+# run whose end state alone is used goes straight to first-order gear with a loose truncation
+# error, since a second try with second-order gear got through in too few cases to pay.
+FIGURE_ATTEMPTS = ((1.0, ()), (0.6, ()), (1.0, (".option maxord=1",)))
+STATE_ATTEMPTS = ((1.0, ()), (1.0, (".option maxord=1 trtol=50",)))
 
 # Only the end state is used, so a 10 us step cap will do. A state 0.7 % short of VOUT after
 # 1.2 ms at ss_cold on the 2.5 V code, 2.2 uF and 0.1 mA still converged in one operating point.
@@ -130,10 +128,7 @@ def scale_steps(lines, scale):
 
 def variant(body, control, scale, options):
     """Return the body and control lines of one attempt at a transient."""
-    if "save all" in options:
-        control = ["save all" if line.strip().lower().startswith("save ") else line for line in control]
-    extra = [option for option in options if option.startswith(".option")]
-    return [*scale_steps(body, scale), *extra], scale_steps(control, scale)
+    return [*scale_steps(body, scale), *options], scale_steps(control, scale)
 
 
 def simulate_tran(name, build, workdir, attempts=FIGURE_ATTEMPTS):

@@ -13,10 +13,11 @@ RLIGHT out 0 {vset/0.1m}
 ILOAD out 0 dc 0 pwl(0 0 2.5m 0 2.51m 9.9m)
 
 .option method=gear reltol=1e-4
+* the figures are plateau means, so a 5 us step cap will do
 .control
 set num_threads=1
 save v(out)
-tran 1u 3.5m
+tran 5u 3.5m
 meas tran vlight avg v(out) from=2.3m to=2.5m
 meas tran vheavy avg v(out) from=3.3m to=3.5m
 let err = 100*abs(vheavy - 1.2)/1.2

@@ -12,7 +12,8 @@ VSENSE out sense 0
 RLIGHT out 0 {vset/0.1m}
 
 .option method=gear reltol=1e-4
-.tran 1u {tstop}
+* the step control resolves the soft-start, so the cap is 5 us
+.tran 5u {tstop}
 .control
 set num_threads=1
 save v(out)

@@ -1,34 +1,27 @@
-"""Tests of the accuracy bench's code groups and state run."""
+"""Tests of the accuracy bench's state run."""
 
 from benches import accuracy
 
 
-def test_groups_cover_every_valid_code_once():
-    covered = [(rail, code) for (rail, _), codes in accuracy.GROUPS.items() for code in codes]
+def test_states_cover_every_valid_code_once():
     expected = [(rail, code) for rail, codes in accuracy.CODES.items() for code in codes]
-    assert sorted(covered) == sorted(expected)
+    assert sorted(accuracy.ORDER) == sorted(expected)
+    assert len(set(accuracy.ORDER)) == len(accuracy.ORDER)
 
 
-def test_each_code_starts_within_two_codes_of_its_state():
-    for (rail, start), codes in accuracy.GROUPS.items():
-        assert start in codes
-        assert all(abs(code - start) <= 2 for code in codes)
-
-
-def test_state_run_visits_each_group_start_in_time_order():
+def test_state_run_starts_at_the_reading_point():
     plateaus = accuracy.schedule()
-    assert [(rail, code) for rail, code, _ in plateaus] == list(accuracy.GROUPS)
-    ends = [end for _, _, end in plateaus]
-    assert ends[0] == accuracy.POWER_UP + accuracy.FIRST_PLATEAU
-    gaps = [later - earlier for earlier, later in zip(ends, ends[1:])]
-    assert all(gap >= accuracy.CODE_PLATEAU - 1e-12 for gap in gaps)
+    assert plateaus[0][:2] == (accuracy.READ_RAIL, accuracy.READ_CODE)
+    assert plateaus[0][2] == accuracy.POWER_UP + accuracy.FIRST_PLATEAU
+    assert [(rail, code) for rail, code, _ in plateaus] == accuracy.ORDER
 
 
-def test_rail_change_gets_the_long_plateau():
+def test_falling_codes_and_rail_changes_get_the_long_plateau():
     plateaus = accuracy.schedule()
-    for (rail, _, end), (following, _, later) in zip(plateaus, plateaus[1:]):
-        if following != rail:
-            assert later - end >= accuracy.RAIL_PLATEAU - 1e-12
+    for (rail, code, end), (following, next_code, later) in zip(plateaus, plateaus[1:]):
+        assert later - end >= accuracy.CODE_PLATEAU - 1e-12
+        if following != rail or next_code < code:
+            assert later - end >= accuracy.LONG_PLATEAU - 1e-12
 
 
 def test_pin_changes_only_where_its_bit_changes():

@@ -86,11 +86,11 @@ def test_stopped_transient_runs_again(tmp_path, monkeypatch):
         assert (tmp_path / f"bench.stop{attempt}.log").exists()
 
 
-def test_attempt_saves_everything_and_adds_its_options():
+def test_attempt_scales_steps_and_adds_its_options():
     body, control = powered_up.variant([".tran 1u 4m"], ["save v(out)", "tran 10u 2.5m"], 0.5,
-                                       ("save all", ".option maxord=1"))
+                                       (".option maxord=1",))
     assert body == [".tran 5e-07 4m", ".option maxord=1"]
-    assert control == ["save all", "tran 5e-06 2.5m"]
+    assert control == ["save v(out)", "tran 5e-06 2.5m"]
 
 
 def test_first_attempt_keeps_the_deck():

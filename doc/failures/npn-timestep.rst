@@ -6,21 +6,28 @@ time step to below 1e-17 s and stopped, naming an npn13G2 of the bandgap, a
 pin node or a level-shifter latch node. The block benches of the same cells
 ran through.
 
-Cause. The stops sit at the switching events of the regulator. At ss_cold on
+Cause. The stops come from the kit's VBIC model of npn13G2 in ngspice, and
+they sit at the switching events of the regulator. At ss_cold on
 the 2.5 V code every run stopped near 0.39 ms, as OUT crossed VIN18 - 0.1 V
 and the rail driver's comparator flipped. Others came at 16 us in the rail
 ramp at ss_cold, at 140 us as bias-ok rose at tt, and 90 us after a rail
 change. Once a step fails there, second-order gear does not recover at any
 smaller step, and a small change of the step history lets the same run pass.
-Default tolerances, gmin, trap, rshunt and slower comparator buffers did not
-remove the stops. First-order gear (maxord=1) ran through every stopped case
-tried, at up to ten times the run time.
+Default tolerances, gmin, trap, rshunt, self-heating on and slower
+comparator buffers did not remove the stops. In a copy of the netlist with a
+Gummel-Poon npn in place of npn13G2, made for this diagnosis only, the power-up
+that stopped at bias-ok every time at tt ran through. First-order gear
+(maxord=1) ran through most stopped cases tried, at up to ten times the run
+time. A second try with second-order gear, with a finer step cap or saving
+every vector, got through in few cases.
 
 Fix. The benches of the whole regulator run through benches/powered_up.py and
 benches/whole_deck.py, which run a stopped transient again, first with its
-step cap scaled by 0.6 and then with first-order gear. A transient whose end
+step cap scaled by 0.6 and then with first-order gear.
+DVDD and the pins ramp ahead of the rails except in the start-up bench, which
+removed the stop at 16 us. A transient whose end
 state alone is used (a power-up before a small-signal analysis, the accuracy
-bench's state run) also loosens the truncation tolerance on that last try.
+bench's runs) goes straight to first-order gear with trtol=50.
 Each stopped attempt keeps its log in the run folder, and a run whose last
 attempt stops fails. The 1 TOhm shunt on every node, tried first, cured some
 stops at tt but kept every ss_cold power-up from converging, and was taken out.

@@ -59,28 +59,39 @@ Below that both arrays are off and the soft-start waits.
 
 ## Results
 
-The figures below come from the schematic, in the CI run (`.ci/run` on a clean
-clone) of commit 4020154 on 2026-12-23. They are the worst over the row's
-conditions at each corner. A dash is a run that gave no figure, and such rows
-stand in `signoff/pending` with the reason.
+The figures below come from the schematic. They are the worst over the row's
+conditions at each corner, from a sign-off run (`make test`) of commit 8cbee91
+on 2026-12-23 that was stopped once it reached the accuracy bench, and from
+`signoff sim` runs at tt of the regulation, iq and reverse benches on the
+following commit. A dash is a run that gave no figure, and such rows stand in
+`signoff/pending` with the reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_typical, VOUT error at 1.2 V, 10 mA | at most 1.5 % | 0.134 % | | |
 | noise, 10 Hz to 100 kHz at 1.2 V, 10 mA | at most 60 uVrms | 36.3 | 31.3 | 41.0 |
-| bias path share of the noise (budget 5 uVrms) | | 1.3 | 1.0 | 2.7 |
 | psrr_10k from the active rail | at least 40 dB | 52.2 | 53.3 | 47.9 |
 | psrr_1meg (stretch) | at least 30 dB | 33.0 | 29.0 | 37.3 |
-| dropout, error at 250 mV headroom | at most 1 % | 0.145 | - | 0.202 |
+| dropout, error at 250 mV headroom | at most 1 % | 0.145 | 0.073 | 0.202 |
 | load_step at 1.2 V | at most 30 mV | 14.8 | 10.3 | 22.7 |
-| load_step_top at 2.5 V and 1.3 V | at most 30 mV | 14.2 | - | 21.8 |
-| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.43 | 1.21 | 0.36 |
+| phase_margin | at least 45 degrees | 55.6 | 36.7 | 69.0 |
+| startup_settle | at most 2 ms | 0.84 | 1.25 | 0.54 |
+| startup_overshoot | at most 2 % | 0.10 | 0.02 | 0.34 |
+| reverse_rail_change, peak into VIN18 | at most 10 uA | 5.15 | | |
+| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.43 | | |
 | quiescent, no load | at most 150 uA | 90.0 | | |
 
-Row phase_margin reads 55.6 degrees at worst at tt. The start-up rows, the
-rail-change row and the ss_cold and ff_hot stability runs had not all finished
-when this table was written. Row accuracy is not measured yet, because the
-reading transient of its bench stops at tt.
+Row phase_margin misses its limit at ss_cold at 1.0 V on the 1.8 V rail with
+0.47 uF and 10 mA, where the crossover is 992 kHz. Rows load_step_top and
+startup_slow_rail did not run in that sign-off run. The accuracy bench reads
+and trims VOUT, but its run through every code stops in the simulator, so
+rows accuracy and function_trimmed are not measured. The CI run of the final
+commit prints the whole table in `build/signoff/polaris_ldo/spec/table.md`.
+
+Long transients of the whole regulator stop at random switching events with
+"timestep too small" in the kit's npn13G2 model. The benches run such a
+transient again with a finer step cap and then with first-order gear, and say
+so in the run's log.
 
 ## Set-up and use
 
@@ -107,7 +118,7 @@ specification's ranges, outside CI, and writes the corner crossings page in
 | Folder | Contents |
 |---|---|
 | `cells/` | One subcircuit a file: the seven leaves, the two pass arrays and the top cell |
-| `benches/` | Testbenches of the whole regulator, the harness they share, the power-up driver and post scripts |
+| `benches/` | Testbenches of the whole regulator, the harness they share, the drivers that run them (`powered_up.py`, `whole_deck.py`), the accuracy bench and post scripts |
 | `benches/blocks/` | Testbenches of single blocks |
 | `trim/` | Production trim procedure |
 | `measure/` | Measurements used by the post scripts |
