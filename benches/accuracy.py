@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.powered_up import (  # noqa: E402
-    STATE_ATTEMPTS, BenchError, nodesets, prepare, row_parameters, simulate, simulate_tran, variant)
+    STATE_ATTEMPTS, BenchError, assemble, prepare, save_nodesets, simulate, simulate_tran, variant)
 from trim import trim_word, worst_error_pct  # noqa: E402
 
 # production reading: 1.2 V on the 3.3 V rail at 1 mA and 27 C
@@ -109,21 +109,7 @@ def state_body(word, dvdd):
 
 def deck(body, control, extra=()):
     """Return a whole deck at this corner and sample, at the trim temperature."""
-    return "\n".join([
-        TITLE,
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        *[line.replace(".include ", f".include {ROOT}/", 1) if line.startswith(".include cells") else line
-          for line in body],
-        *extra,
-        ".control",
-        *control,
-        ".endc",
-        *row_parameters(),
-        f".temp {TRIM_TEMP}",
-        ".end",
-        "",
-    ])
+    return assemble(TITLE, body, control, extra, TRIM_TEMP)
 
 
 def read_window():
@@ -142,9 +128,9 @@ def read_vout(workdir):
     transient = TRANSIENT.search(output)
     if not transient:
         raise BenchError("powerup: no VOUT reading")
-    (workdir / "read.nodeset").write_text("\n".join(nodesets((workdir / "read.ic").read_text())) + "\n")
-    output = simulate("read", deck([*body, ".include read.nodeset"],
-                                   ["set num_threads=1", "op", 'echo "vread = $&v(out)"']), workdir)
+    save_nodesets(workdir, "read")
+    output = simulate("read", deck(body, ["set num_threads=1", "op", 'echo "vread = $&v(out)"'],
+                                   [".include read.nodeset"]), workdir)
     match = READING.search(output)
     if not match:
         raise BenchError("read: no VOUT reading")
@@ -171,16 +157,14 @@ def record_states(word, workdir, dvdd):
     if not transient:
         raise BenchError("states: no repeated reading")
     for rail, code, _ in plateaus:
-        state = workdir / f"state_{rail}_{code}.ic"
-        (workdir / f"state_{rail}_{code}.nodeset").write_text("\n".join(nodesets(state.read_text())) + "\n")
+        save_nodesets(workdir, f"state_{rail}_{code}")
     return float(transient.group(1))
 
 
 def point_body(rail, code, word):
-    """Return the circuit of a check run from the state recorded at one rail and code."""
+    """Return the circuit of a check run at one rail and code."""
     harness = HARNESS.read_text().splitlines()
-    return [*CELLS, *harness, f".param trim={word} code={code} rail={rail}", *LOAD,
-            f".include state_{rail}_{code}.nodeset"]
+    return [*CELLS, *harness, f".param trim={word} code={code} rail={rail}", *LOAD]
 
 
 def check(rail, code, word, workdir):
@@ -191,7 +175,8 @@ def check(rail, code, word, workdir):
         for sweep in SWEEPS:
             control += [sweep, "let high = vecmax(v(out))", "let low = vecmin(v(out))",
                         f'echo "row {rail} {code} {load} $&high $&low"']
-    output = simulate(f"check_{rail}_{code}", deck(point_body(rail, code, word), control), workdir)
+    output = simulate(f"check_{rail}_{code}", deck(point_body(rail, code, word), control,
+                                                     [f".include state_{rail}_{code}.nodeset"]), workdir)
     rows = [tuple(float(field) for field in match) for match in ROW.findall(output)]
     if len(rows) != len(CHECK_LOADS) * len(SWEEPS):
         raise BenchError(f"check {rail} V code {code}: expected {len(CHECK_LOADS) * len(SWEEPS)} rows, "

@@ -152,9 +152,11 @@ def row_parameters():
     return PARAM_LINE.findall(header)
 
 
-def assemble(title, body, control, extra=()):
-    """Return a whole deck at this corner, sample and row."""
+def assemble(title, body, control, extra=(), temperature=None):
+    """Return a whole deck at this corner, sample and row, at another temperature if given."""
     overrides = row_parameters()
+    if temperature is not None:
+        overrides.append(f".temp {temperature}")
     return "\n".join([
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -177,13 +179,20 @@ def prepare(workdir):
     os.environ["PDK"] = "ihp-sg13g2"
 
 
+def save_nodesets(workdir, name):
+    """Turn the state NAME.ic that wrnodev wrote into NAME.nodeset and return its node count."""
+    state = nodesets((workdir / f"{name}.ic").read_text())
+    (workdir / f"{name}.nodeset").write_text("\n".join(state) + "\n")
+    return len(state)
+
+
 def power_up(title, body, workdir):
-    """Power the regulator up in a transient and return its end state as nodesets."""
+    """Power the regulator up in a transient and write its end state as powerup.nodeset."""
     print("powered_up: power-up transient", flush=True)
     control = ["set num_threads=1", "save v(out)", POWER_UP, "wrnodev powerup.ic"]
     simulate_tran("powerup", lambda scale, options: assemble(
         title, *variant(body, control, scale, options)), workdir, STATE_ATTEMPTS)
-    return nodesets((workdir / "powerup.ic").read_text())
+    return save_nodesets(workdir, "powerup")
 
 
 def run_post(script):
@@ -196,20 +205,16 @@ def run_post(script):
         raise BenchError(f"{script} exited with {result.returncode}")
 
 
-def main(arguments):
+def run_command(program, arguments, run_deck):
+    """Run a bench deck through run_deck(title, body, control, workdir), then its post script."""
     if len(arguments) not in (1, 2):
-        raise BenchError("usage: powered_up.py DECK [POST_SCRIPT]")
+        raise BenchError(f"usage: {program} DECK [POST_SCRIPT]")
     deck = ROOT / arguments[0]
     workdir = Path(os.environ["SIGNOFF_DIR"])
     prepare(workdir)
     title, body, control = split_deck(deck.read_text())
-
-    # find the operating point from the powered-up state
-    state = power_up(title, body, workdir)
-    (workdir / "powerup.nodeset").write_text("\n".join(state) + "\n")
-    print(f"powered_up: {deck.name} from {len(state)} node voltages", flush=True)
-    output = simulate("bench", assemble(title, body, control, [".include powerup.nodeset"]), workdir)
-    for name, value in figures(output):
+    print(f"{program}: {deck.name}", flush=True)
+    for name, value in figures(run_deck(title, body, control, workdir)):
         print(f"{name} = {value:.6g}")
 
     # run the deck's post script on the same folder
@@ -217,9 +222,21 @@ def main(arguments):
         run_post(arguments[1])
 
 
-if __name__ == "__main__":
+def command_line(program, arguments, run_deck):
+    """Run a command bench and exit non-zero with the reason when it fails."""
     try:
-        main(sys.argv[1:])
+        run_command(program, arguments, run_deck)
     except (BenchError, KeyError, OSError, ValueError) as error:
-        print(f"powered_up: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def from_powered_up_state(title, body, control, workdir):
+    """Find the operating point from the powered-up state and run the deck from there."""
+    count = power_up(title, body, workdir)
+    print(f"powered_up: operating point from {count} node voltages", flush=True)
+    return simulate("bench", assemble(title, body, control, [".include powerup.nodeset"]), workdir)
+
+
+if __name__ == "__main__":
+    command_line("powered_up", sys.argv[1:], from_powered_up_state)
