@@ -59,12 +59,11 @@ Below that both arrays are off and the soft-start waits.
 
 ## Results
 
-The figures below come from the schematic. They are the worst over the row's
-conditions at each corner, from a sign-off run (`make test`) of commit 8cbee91
-on 2026-12-23 that was stopped once it reached the accuracy bench, and from
-`signoff sim` runs at tt of the regulation, iq and reverse benches on the
-following commit. A dash is a run that gave no figure, and such rows stand in
-`signoff/pending` with the reason.
+The figures below come from the schematic, in the CI run (`.ci/run` on a clean
+clone) of commit 0970cff on 2026-12-23, which ended in SIGNOFF OPEN after
+86 minutes. They are the worst over the row's conditions at each corner. A
+dash is a run that gave no figure, and such rows stand in `signoff/pending`
+with the reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -74,19 +73,22 @@ following commit. A dash is a run that gave no figure, and such rows stand in
 | psrr_1meg (stretch) | at least 30 dB | 33.0 | 29.0 | 37.3 |
 | dropout, error at 250 mV headroom | at most 1 % | 0.145 | 0.073 | 0.202 |
 | load_step at 1.2 V | at most 30 mV | 14.8 | 10.3 | 22.7 |
-| phase_margin | at least 45 degrees | 55.6 | 36.7 | 69.0 |
-| startup_settle | at most 2 ms | 0.84 | 1.25 | 0.54 |
-| startup_overshoot | at most 2 % | 0.10 | 0.02 | 0.34 |
-| reverse_rail_change, peak into VIN18 | at most 10 uA | 5.15 | | |
-| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.43 | | |
+| load_step_top at 2.5 V and 1.3 V | at most 30 mV | | | 21.8 (worst) |
+| phase_margin, worst of the runs that gave a figure | at least 45 degrees | 55.6 | 36.7 | 69.0 |
+| startup_settle | at most 2 ms | | 1.25 (worst) | |
+| startup_overshoot | at most 2 % | | | 0.34 (worst) |
+| startup_slow_rail | at most 2 % | | | 0.37 (worst) |
+| reverse_rail_change, peak into VIN18 | at most 10 uA | 5.15 | - | 3.68 |
+| reverse_rail_loss, peak into VIN18 | at most 10 uA | | | 1.43 (worst, at tt) |
 | quiescent, no load | at most 150 uA | 90.0 | | |
 
+Where a row shows one worst figure, that is the worst over all three corners.
 Row phase_margin misses its limit at ss_cold at 1.0 V on the 1.8 V rail with
-0.47 uF and 10 mA, where the crossover is 992 kHz. Rows load_step_top and
-startup_slow_rail did not run in that sign-off run. The accuracy bench reads
-and trims VOUT, but its run through every code stops in the simulator, so
-rows accuracy and function_trimmed are not measured. The CI run of the final
-commit prints the whole table in `build/signoff/polaris_ldo/spec/table.md`.
+0.47 uF and 10 mA, where the crossover is 992 kHz, and 16 of its 96 runs gave
+no figure. The accuracy bench reads and trims VOUT, but its run through every
+code stops in the simulator, so rows accuracy and function_trimmed are not
+measured. The run writes the whole table to
+`build/signoff/polaris_ldo/spec/table.md`.
 
 Long transients of the whole regulator stop at random switching events with
 "timestep too small" in the kit's npn13G2 model. The benches run such a
