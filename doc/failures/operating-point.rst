@@ -27,3 +27,10 @@ from 27 C to -40 C and to 85 C, while an operating point at another
 temperature from the same nodesets does not. The accuracy bench therefore
 records a state at every code in one stepping transient and sweeps the
 temperature from each.
+
+Still open. In the CI run of 0970cff the accuracy bench finished no sample.
+Where the state run got through, the first check run, at the reading code
+from its own state, often did not converge. Its operating point fell back to
+a transient one in 21 of the 40 samples. The state run stopped with "timestep
+too small" in most of the others. Rows accuracy and function_trimmed stay
+pending.
