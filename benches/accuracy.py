@@ -1,226 +1,268 @@
 """Accuracy after the production trim."""
 
+import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.powered_up import (  # noqa: E402
-    STATE_ATTEMPTS, BenchError, assemble, prepare, save_nodesets, simulate, simulate_tran, variant)
-from trim import trim_word, worst_error_pct  # noqa: E402
+from trim import NOMINAL_WORD, TrimError, trim_word, worst_error_pct  # noqa: E402
 
-# production reading: 1.2 V on the 3.3 V rail at 1 mA and 27 C
+# production reading
+# The word is one register that sets VREF for both arrays, so one reading on the 3.3 V rail
+# trims both rails, as on the tester. The check then covers the 1.8 V rail with that word.
 READ_RAIL = 3.3
 READ_CODE = 2
 READ_LOAD = 1e-3
-TRIM_TEMP = 27
-NOMINAL_WORD = 16
+READ_TEMP = 27
 
-# valid codes of each rail, loads and temperature sweeps of the check
-CODES = {1.8: range(4), 3.3: range(16)}
-CHECK_LOADS = (0.1e-3, 10e-3)
-SWEEPS = ("dc temp 27 -40 -33.5", "dc temp 27 85 29")
+# conditions of the check
+CODES = {3.3: range(16), 1.8: range(4)}
+LOADS = (1e-4, 1e-2)
+COLD, HOT = -40, 85
+TEMP_STEPS = 3
 
-# the state run must repeat the reading transient this closely before the word is applied
-REDRAW_PCT = 0.01
-
-# order of the recorded states: down from the reading code, across to the 1.8 V rail, back up
-ORDER = [(3.3, 2), (3.3, 1), (3.3, 0), (1.8, 0), (1.8, 1), (1.8, 2), (1.8, 3),
-         *[(3.3, code) for code in range(3, 16)]]
-
-# power-up at the reading point, then plateaus with the trim word applied
-# VOUT falls at only 1 V/ms into 1 uF at the reading load, so a lower code or a rail change
-# gets the long plateau.
-POWER_UP = 1.4e-3
-READ_WINDOW = 0.1e-3
-FIRST_PLATEAU = 200e-6
-LONG_PLATEAU = 200e-6
-CODE_PLATEAU = 100e-6
-EDGE = 10e-9
-PIN_RAMP = 20e-6
-STOP_AHEAD = 15e-6
+# largest VREF disagreement between the runs of one sample
+REDRAW_LIMIT_PPM = 100
 
 TITLE = "Polaris-ldo trim reading and check"
-HARNESS = ROOT / "benches/lib/harness.spice"
-CELLS = [".include cells/polaris_ldo.spice", ".include cells/pass_array_33.spice",
-         ".include cells/pass_array_18.spice"]
+CELLS = ["cells/polaris_ldo.spice", "cells/pass_array_33.spice", "cells/pass_array_18.spice"]
+HARNESS = "benches/lib/harness.spice"
+TRIM_PINS = [f"VPT{bit}" for bit in range(5)]
+CODE_PINS = [f"VPV{bit}" for bit in range(4)]
 
-# electronic load set by the voltage of iset, falling to zero at 0 V
-LOAD = ["VSENSE out sense 0",
-        f"VISET iset 0 dc {READ_LOAD}",
-        "BLOAD out 0 i=v(iset)*v(out)/sqrt(v(out)*v(out) + 4e-4)"]
+# ngspice lines that void a run
+FAILURES = ("Transient op started", "stepping failed", "simulation(s) aborted", "iteration limit reached",
+            "Timestep too small", "no such command", "Error", "error:")
 
-ROW = re.compile(r"^row (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
-READING = re.compile(r"^vread = (\S+)\s*$", re.MULTILINE)
-TRANSIENT = re.compile(r"^vtran = (\S+)\s*$", re.MULTILINE)
-
-
-def schedule():
-    """Return the (rail, code, end time) plateaus of the state run after the reading."""
-    plateaus = []
-    end = POWER_UP + FIRST_PLATEAU
-    for index, (rail, code) in enumerate(ORDER):
-        if index:
-            previous_rail, previous_code = ORDER[index - 1]
-            upward = rail == previous_rail and code > previous_code
-            end += CODE_PLATEAU if upward else LONG_PLATEAU
-        plateaus.append((rail, code, end))
-    return plateaus
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VREF_LINE = re.compile(rf"^vref (\w+) ({NUMBER})\s*$")
+READING_LINE = re.compile(rf"^reading ({NUMBER})\s*$")
+SWEEP_LINE = re.compile(rf"^sweep (\d+) ({NUMBER}) (\d+) (cold|hot) ({NUMBER}) ({NUMBER})\s*$")
+KEYWORDS = ("vref", "reading", "sweep")
 
 
-def pin_pwl(name, node, levels, dvdd, ramp):
-    """Return a pin source that follows levels, a list of (start time, 0 or 1)."""
-    points = [(0.0, 0.0), (ramp, levels[0][1] * dvdd)]
-    for (start, level), (_, before) in zip(levels[1:], levels):
-        if level != before:
-            points += [(start, before * dvdd), (start + EDGE, level * dvdd)]
-    text = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
-    return f"{name} {node} 0 dc {levels[0][1] * dvdd:.6g} pwl({text})"
+class BenchError(RuntimeError):
+    """A run that gave no usable result."""
 
 
-def replace_pins(pins, dvdd):
-    """Return the harness with the named pin sources following their levels."""
+def target(code):
+    """Return the set VOUT of a code."""
+    return 1.0 + 0.1 * code
+
+
+def circuit(header, netlist):
+    """Return the circuit lines, the same in every run so that each run draws the same sample."""
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        *[f".include {ROOT / path}" for path in CELLS],
+        f".include {ROOT / HARNESS}",
+        f".temp {READ_TEMP}",
+        "",
+        "* electronic load set by the voltage of iset, falling to zero at 0 V",
+        "VSENSE out sense 0",
+        f"VISET iset 0 dc {READ_LOAD:g}",
+        "BLOAD out 0 i=v(iset)*v(out)/sqrt(v(out)*v(out) + 4e-4)",
+    ]
+
+
+def deck(lines, control):
+    """Return a whole deck from its circuit and control lines."""
+    return "\n".join([TITLE, *lines, ".control", *control, ".endc", ".end", ""])
+
+
+def pin_levels(rail, code, word, dvdd):
+    """Return the dc value of every pin source at a rail, code and trim word."""
+    if rail not in CODES or code not in CODES[rail]:
+        raise BenchError(f"code {code} is not valid on the {rail} V rail")
+    if not 0 <= word < 32:
+        raise BenchError(f"trim word {word} is outside 0 to 31")
+    levels = {"VPRS": dvdd * (rail < 2.5)}
+    levels |= {name: dvdd * ((code >> bit) & 1) for bit, name in enumerate(CODE_PINS)}
+    levels |= {name: dvdd * ((word >> bit) & 1) for bit, name in enumerate(TRIM_PINS)}
+    return levels
+
+
+def alter_pins(rail, code, word, dvdd):
+    """Return the alter lines that move the pins to a rail, code and word."""
+    return [f"alter {name} dc = {value:.6g}" for name, value in pin_levels(rail, code, word, dvdd).items()]
+
+
+def temperature_sweep(stop):
+    """Return a dc sweep from the reading temperature to stop at both loads."""
+    step = (stop - READ_TEMP) / TEMP_STEPS
+    low, high = LOADS
+    return f"dc temp {READ_TEMP} {stop} {step!r} VISET {low:g} {high:g} {high - low:g}"
+
+
+def extremes(word, rail, code, span):
+    """Return the lines that echo the highest and lowest VOUT of the last sweep."""
+    return ["let high = vecmax(v(out))", "let low = vecmin(v(out))",
+            f'echo "sweep {word} {rail} {code} {span} $&high $&low"']
+
+
+def reference(label, dvdd):
+    """Return the lines that take VOUT and VREF at the reading point and echo VREF."""
+    return [*alter_pins(READ_RAIL, READ_CODE, NOMINAL_WORD, dvdd), f"alter VISET dc = {READ_LOAD:g}",
+            "op", "let vout = v(out)", "let vref = v(xdut.vref)", f'echo "vref {label} $&vref"']
+
+
+def read_control(dvdd):
+    """Return the control lines of the reading run."""
+    return ["set num_threads=1", "save v(out) v(xdut.vref)", *reference("reading", dvdd),
+            'echo "reading $&vout"']
+
+
+def check_control(word, dvdd):
+    """Return the control lines of the check run of one sample."""
+    lines = ["set num_threads=1", "save v(out) v(xdut.vref)", *reference("check", dvdd)]
+
+    # step the codes with the trim word over temperature
+    for rail, codes in CODES.items():
+        for code in codes:
+            lines += alter_pins(rail, code, word, dvdd)
+            for stop, span in ((COLD, "cold"), (HOT, "hot")):
+                lines += [temperature_sweep(stop), *extremes(word, rail, code, span)]
+
+    # return to the reading point
+    return lines + reference("final", dvdd)
+
+
+def failure(text):
+    """Return the first line of a log that voids the run, or None."""
+    for line in text.splitlines():
+        if any(sign in line for sign in FAILURES):
+            return line.strip()
+    return None
+
+
+def parse(text):
+    """Return the VREF values, the readings and the sweep rows that a run echoed."""
+    vrefs, readings, sweeps = [], [], []
+    for line in text.splitlines():
+        if not line.startswith(KEYWORDS):
+            continue
+        if match := VREF_LINE.match(line):
+            vrefs.append((match.group(1), float(match.group(2))))
+        elif match := READING_LINE.match(line):
+            readings.append(float(match.group(1)))
+        elif match := SWEEP_LINE.match(line):
+            word, rail, code, span, high, low = match.groups()
+            sweeps.append((int(word), float(rail), int(code), span, float(high), float(low)))
+        else:
+            raise BenchError(f"garbled line in the log: {line.strip()!r}")
+    return vrefs, readings, sweeps
+
+
+def expected_sweeps(word):
+    """Return the (word, rail, code, span) of every sweep that the check run must echo."""
+    return [(word, rail, code, span) for rail, codes in CODES.items() for code in codes for span in ("cold", "hot")]
+
+
+def simulate(name, text, workdir):
+    """Run one deck in workdir and return its log, or raise where the run failed."""
+    path = workdir / f"{name}.sp"
+    path.write_text(text)
+    log = workdir / f"{name}.log"
     lines = []
-    for line in HARNESS.read_text().splitlines():
-        name = line.split()[0] if line.split() else ""
-        if name in pins:
-            node, levels = pins[name]
-            lines.append(pin_pwl(name, node, levels, dvdd, PIN_RAMP))
-        else:
+
+    # Read ngspice's output as it comes and stop it at the first sign of a failed operating point,
+    # since a check run in a dead state would go on for many minutes. Line buffering keeps a
+    # warning next to the analysis that gave it.
+    with log.open("w") as out, subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=workdir,
+                                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                                errors="replace") as process:
+        for line in process.stdout:
+            out.write(line)
             lines.append(line)
-    return lines
+            if bad := failure(line):
+                process.kill()
+                raise BenchError(f"{name}: ngspice printed '{bad}', see {log}")
+            if line.startswith("sweep "):
+                print(f"accuracy: {name} word {' '.join(line.split()[1:5])}", flush=True)
+        returncode = process.wait()
+    if returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {returncode}, see {log}")
+    return "".join(lines)
 
 
-def state_body(word, dvdd):
-    """Return the circuit of the state run: the reading point, then the word and every group."""
-    plateaus = [(READ_RAIL, READ_CODE, POWER_UP)] + schedule()
-    starts = [0.0] + [end for _, _, end in plateaus[:-1]]
-    pins = {"VPRS": ("prs", [(start, int(rail < 2.5)) for start, (rail, _, _) in zip(starts, plateaus)])}
-    for bit in range(4):
-        pins[f"VPV{bit}"] = (f"pv{bit}", [(start, (code >> bit) & 1)
-                                         for start, (_, code, _) in zip(starts, plateaus)])
-    for bit in range(5):
-        pins[f"VPT{bit}"] = (f"pt{bit}", [(0.0, (NOMINAL_WORD >> bit) & 1), (POWER_UP, (word >> bit) & 1)])
-    return [*CELLS, *replace_pins(pins, dvdd), *LOAD]
+def redraw_ppm(vrefs):
+    """Return the largest disagreement of the VREF values of one sample, in ppm."""
+    values = [value for _, value in vrefs]
+    if len(values) < 2:
+        raise BenchError("fewer than two VREF values, so nothing shows that the draw is kept")
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise BenchError(f"VREF values are not all positive: {values}")
+    return 1e6 * (max(values) - min(values)) / min(values)
 
 
-def deck(body, control, extra=()):
-    """Return a whole deck at this corner and sample, at the trim temperature."""
-    return assemble(TITLE, body, control, extra, TRIM_TEMP)
+def sweep_errors(sweeps):
+    """Return the (VOUT, set VOUT) pairs of the extremes of every sweep."""
+    return [(vout, target(code)) for _, _, code, _, high, low in sweeps for vout in (high, low)]
 
 
-def read_window():
-    """Return the meas line of VOUT over the end of the power-up."""
-    return (f"meas tran vtran avg v(out) from={POWER_UP - READ_WINDOW:.9g} to={POWER_UP - STOP_AHEAD:.9g}")
+def read(lines, dvdd, workdir):
+    """Return VREF and VOUT at the reading point with the nominal word."""
+    vrefs, readings, sweeps = parse(simulate("read", deck(lines, read_control(dvdd)), workdir))
+    if len(vrefs) != 1 or len(readings) != 1 or sweeps:
+        raise BenchError(f"read: expected one VREF and one reading, got {len(vrefs)} and {len(readings)}")
+    return vrefs, readings[0]
 
 
-def read_vout(workdir):
-    """Power up at the reading point with the nominal word and return VOUT and its transient mean."""
-    body = [*CELLS, *HARNESS.read_text().splitlines(),
-            f".param trim={NOMINAL_WORD} code={READ_CODE} rail={READ_RAIL}", *LOAD]
-    control = ["set num_threads=1", "save v(out)", f"tran 10u {POWER_UP - STOP_AHEAD:.9g}", read_window(),
-               'echo "vtran = $&vtran"', "wrnodev read.ic"]
-    output = simulate_tran("powerup", lambda scale, options: deck(*variant(body, control, scale, options)),
-                           workdir, STATE_ATTEMPTS)
-    transient = TRANSIENT.search(output)
-    if not transient:
-        raise BenchError("powerup: no VOUT reading")
-    save_nodesets(workdir, "read")
-    output = simulate("read", deck(body, ["set num_threads=1", "op", 'echo "vread = $&v(out)"'],
-                                   [".include read.nodeset"]), workdir)
-    match = READING.search(output)
-    if not match:
-        raise BenchError("read: no VOUT reading")
-    return float(match.group(1)), float(transient.group(1))
+def check(lines, word, dvdd, workdir):
+    """Return the VREF values and the sweep rows of the check run."""
+    vrefs, readings, sweeps = parse(simulate("check", deck(lines, check_control(word, dvdd)), workdir))
+    found = [sweep[:4] for sweep in sweeps]
+    if found != expected_sweeps(word) or [label for label, _ in vrefs] != ["check", "final"] or readings:
+        raise BenchError(f"check: expected {len(expected_sweeps(word))} sweeps and two VREF values, "
+                         f"got {len(found)} and {len(vrefs)}")
+    return vrefs, sweeps
 
 
-def record_states(word, workdir, dvdd):
-    """Repeat the reading, apply the word, and write the state of each group's plateau."""
-    plateaus = schedule()
-    control = ["set num_threads=1", "save v(out)"]
-    for index, (rail, code, end) in enumerate(plateaus):
-        if index == 0:
-            control += [f"stop when time > {end - STOP_AHEAD:.9g}", f"tran 10u {plateaus[-1][2]:.9g}"]
-        elif index < len(plateaus) - 1:
-            control += ["delete all", f"stop when time > {end - STOP_AHEAD:.9g}", "resume"]
-        else:
-            control += ["delete all", "resume"]
-        control.append(f"wrnodev state_{rail}_{code}.ic")
-    control += [read_window(), 'echo "vtran = $&vtran"']
-    body = state_body(word, dvdd)
-    output = simulate_tran("states", lambda scale, options: deck(*variant(body, control, scale, options)),
-                           workdir, STATE_ATTEMPTS)
-    transient = TRANSIENT.search(output)
-    if not transient:
-        raise BenchError("states: no repeated reading")
-    for rail, code, _ in plateaus:
-        save_nodesets(workdir, f"state_{rail}_{code}")
-    return float(transient.group(1))
-
-
-def point_body(rail, code, word):
-    """Return the circuit of a check run at one rail and code."""
-    harness = HARNESS.read_text().splitlines()
-    return [*CELLS, *harness, f".param trim={word} code={code} rail={rail}", *LOAD]
-
-
-def check(rail, code, word, workdir):
-    """Return the rows (rail, code, load, highest, lowest VOUT) of one code from its state."""
-    control = ["set num_threads=1", "save v(out)"]
-    for load in CHECK_LOADS:
-        control.append(f"alter VISET dc = {load}")
-        for sweep in SWEEPS:
-            control += [sweep, "let high = vecmax(v(out))", "let low = vecmin(v(out))",
-                        f'echo "row {rail} {code} {load} $&high $&low"']
-    output = simulate(f"check_{rail}_{code}", deck(point_body(rail, code, word), control,
-                                                     [f".include state_{rail}_{code}.nodeset"]), workdir)
-    rows = [tuple(float(field) for field in match) for match in ROW.findall(output)]
-    if len(rows) != len(CHECK_LOADS) * len(SWEEPS):
-        raise BenchError(f"check {rail} V code {code}: expected {len(CHECK_LOADS) * len(SWEEPS)} rows, "
-                         f"got {len(rows)}")
-    return rows
+def summary(measured, word, vrefs, sweeps):
+    """Return the figures of one sample."""
+    # Take the untrimmed error at the reading point only. Every code at the nominal word as well
+    # would take the sample past its two core-minutes.
+    return {
+        "trim_word": word,
+        "redraw_ppm": redraw_ppm(vrefs),
+        "untrimmed_pct": worst_error_pct([(measured, target(READ_CODE))]),
+        "err_pct": worst_error_pct(sweep_errors(sweeps)),
+    }
 
 
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     dvdd = float(os.environ["SIGNOFF_DVDD"])
-    prepare(workdir)
+    lines = circuit(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    sample = os.environ.get("SIGNOFF_SEED") or "none"
 
-    # read VOUT at 27 C with the nominal word and trim
-    print(f"accuracy: reading VOUT at code {READ_CODE} after power-up", flush=True)
-    measured, reading_transient = read_vout(workdir)
-    target = 1.0 + 0.1 * READ_CODE
-    word = trim_word(measured, target, word=NOMINAL_WORD)
-    print(f"accuracy: VOUT {measured:.5f} V, trim word {word}", flush=True)
+    # read VOUT with the nominal word and trim
+    print(f"accuracy: {os.environ['SIGNOFF_CORNER']} sample {sample}, reading VOUT at code {READ_CODE}",
+          flush=True)
+    read_vrefs, measured = read(lines, dvdd, workdir)
+    word = trim_word(measured, target(READ_CODE), word=NOMINAL_WORD)
+    print(f"accuracy: VOUT {measured:.6g} V at word {NOMINAL_WORD}, trim word {word}", flush=True)
 
-    # repeat the power-up, apply the word and record a state at every code
-    print("accuracy: applying the word and stepping through both rails at 27 C", flush=True)
-    repeated = record_states(word, workdir, dvdd)
-
-    # show that the state run drew the same sample as the reading
-    redraw = abs(100 * (repeated - reading_transient) / reading_transient)
-    if redraw > REDRAW_PCT:
-        raise BenchError(f"the state run moved the untrimmed reading by {redraw:.4f} %")
-
-    # check every code from -40 to 85 C with the word applied
-    readings = []
-    for rail, code in ORDER:
-        print(f"accuracy: checking {rail} V code {code}", flush=True)
-        rows = check(rail, code, word, workdir)
-        readings += [(vout, 1.0 + 0.1 * code) for row in rows for vout in row[3:]]
-
-    print(f"redraw_pct = {redraw:.4g}")
-    print(f"trim_word = {word}")
-    print(f"untrimmed_pct = {abs(100 * (measured - target) / target):.4g}")
-    print(f"err_pct = {worst_error_pct(readings):.4g}")
+    # check every code with the trim word
+    print(f"accuracy: checking {sum(map(len, CODES.values()))} codes from {COLD} to {HOT} C", flush=True)
+    check_vrefs, sweeps = check(lines, word, dvdd, workdir)
+    figures = summary(measured, word, read_vrefs + check_vrefs, sweeps)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    if figures["redraw_ppm"] > REDRAW_LIMIT_PPM:
+        raise BenchError(f"VREF moved by {figures['redraw_ppm']:.4g} ppm between runs of one sample, "
+                         "so the mismatch draw was not kept")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, KeyError, OSError, RuntimeError, ValueError) as error:
+    except (BenchError, TrimError, KeyError, OSError, ValueError) as error:
         print(f"accuracy: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,17 +5,20 @@ Polaris-ldo output noise
 .include benches/lib/harness.spice
 
 * 1.2 V at 10 mA
-.param code=2
+.param code=2 vset={1 + 0.1*code}
 VSENSE out sense 0
 * electronic load: iload down to 0.1 V, falling to zero at 0 V so that the power-up cannot pull OUT
 * below ground; its small-signal conductance is 4 uS at 1.0 V and 10 mA
 BLOAD out 0 i={iload}*v(out)/sqrt(v(out)*v(out) + 4e-4)
 
+.csparam vset={vset}
 .control
 set num_threads=1
 op
 let vout = v(out)
+let vout_err = 100*abs(vout - vset)/vset
 echo "vout = $&vout"
+echo "vout_err_pct = $&vout_err"
 noise v(out) VS33 dec 20 10 100k 1
 setplot noise2
 let vn = 1e6*onoise_total

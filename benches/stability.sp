@@ -6,6 +6,7 @@ Polaris-ldo loop gain by Tian probe
 
 * top or bottom code of the rail
 .param code={top > 0.5 ? (rail < 2.5 ? 3 : 15) : 0}
+.param vset={1 + 0.1*code}
 * electronic load: iload down to 0.1 V, falling to zero at 0 V so that the power-up cannot pull OUT
 * below ground; its small-signal conductance is 4 uS at 1.0 V and 10 mA
 BLOAD out 0 i={iload}*v(out)/sqrt(v(out)*v(out) + 4e-4)
@@ -14,11 +15,14 @@ BLOAD out 0 i={iload}*v(out)/sqrt(v(out)*v(out) + 4e-4)
 VPROBE out sense dc 0 ac 1
 IPROBE 0 out dc 0 ac 0
 
+.csparam vset={vset}
 .control
 set num_threads=1
 op
 let vout = v(out)
+let vout_err = 100*abs(vout - vset)/vset
 echo "vout = $&vout"
+echo "vout_err_pct = $&vout_err"
 ac dec 40 0.01 100meg
 let vx1 = v(out)
 let ix1 = i(VPROBE)

@@ -4,8 +4,8 @@
 * Bias input and filtered NMOS line
 * 5 uA at the sink density, L=24u for matching with the fold sinks
 XMB0 IBAMP IBAMP VSS VSS sg13_hv_nmos w=15u l=24u ng=1
-* 16 MOhm with 110 pF puts the line corner below 100 Hz
-XRF1 IBAMP nb VSS rhigh w=0.5u l=541u b=9
+* 28 MOhm with 110 pF puts the line corner at 52 Hz, 87 Hz at ff_hot
+XRF1 IBAMP nb VSS rhigh w=0.5u l=541u b=15
 XCF1 nb VSS cap_cmim w=271u l=271u
 
 * Bypass the filters while both paths are off
@@ -18,9 +18,9 @@ XSB2 nbyp EN18B nb VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XMB1 pb0 nb VSS VSS sg13_hv_nmos w=7.5u l=24u ng=1
 * 0.1 uA per square keeps every PMOS source in weak inversion for headroom
 XMB2 pb0 pb0 VIN33 VIN33 sg13_hv_pmos w=50u l=2u ng=2
-* 16 MOhm with 20 pF to the rail
-XRF2 pb0 pb VSS rhigh w=0.5u l=541u b=9
-XCF2 pb VIN33 cap_cmim w=115u l=115u
+* 56 MOhm with 55 pF to the rail, the same corners as the NMOS line
+XRF2 pb0 pb VSS rhigh w=0.5u l=541u b=31
+XCF2 pb VIN33 cap_cmim w=191u l=191u
 * Minimum size, only charges the filter capacitor
 XSB3 pb0 EN33 pbyp VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
 XSB4 pbyp EN18 pb VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
@@ -75,7 +75,7 @@ XMYT ytail pb VIN33 VIN33 sg13_hv_pmos w=2.4u l=2u ng=1
 * 800 um2 each for flicker noise below the integrator zero
 XMY1 y FB ytail ytail sg13_hv_pmos w=80u l=10u ng=4
 XMY2 yd VREF ytail ytail sg13_hv_pmos w=80u l=10u ng=4
-* 1280 um2 each, the mirror flicker dominates below the integrator zero
+* 640 um2 each, the mirror flicker dominates below the integrator zero
 XMY3 yd yd VSS VSS sg13_hv_nmos w=16u l=40u ng=2
 XMY4 y yd VSS VSS sg13_hv_nmos w=16u l=40u ng=2
 * 60 pF puts the zero near 450 Hz
@@ -117,13 +117,14 @@ XMR33 p33 p33 VIN33 VIN33 sg13_hv_pmos w=50u l=0.5u ng=5
 * 10 uA replica sink
 XMR33S p33 rg33 VSS VSS sg13_hv_nmos w=30u l=24u ng=2
 * Gain resistor, 0.8 and 0.4 of the base segment added at the top codes
-XR33C p33 s33a VSS rhigh w=0.5u l=46u b=3
-XR33B s33a s33b VSS rhigh w=0.5u l=46u b=1
-XR33A s33b x33 VSS rhigh w=0.5u l=58u b=3
+* rppd like the bandgap's PTAT resistor, so gm x R holds over the resistor corners and temperature
+XR33C p33 s33a VSS rppd w=0.5u l=92u b=9
+XR33B s33a s33b VSS rppd w=0.5u l=92u b=4
+XR33A s33b x33 VSS rppd w=0.5u l=96u b=11
 * Segment shorts, large VSG at the top of the resistor
 XSS3 p33 S3 s33a VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
 XSS2 s33a S2 s33b VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
-* Follower, gm of 0.2 mS puts the GATE33 pole near 10 MHz
+* Follower, gm of 0.2 mS puts the GATE33 pole near 7 MHz
 XMF33 VSS x33 GATE33 GATE33 sg13_hv_pmos w=50u l=0.5u ng=5
 * 10 uA follower source
 XMF33S GATE33 fg33 VIN33 VIN33 sg13_hv_pmos w=200u l=2u ng=10
@@ -146,9 +147,9 @@ XSX18 q18 EN18B VIN18 VSS sg13_hv_nmos w=2u l=0.5u ng=1
 XMQ18 q18 qg18 VIN33 VIN33 sg13_hv_pmos w=240u l=2u ng=12
 * Replica of the follower
 XMR18 q18 q18 VIN18 VIN18 sg13_hv_nmos w=25u l=0.5u ng=5
-* Gain resistor
-XR18 q18 x18 VSS rhigh w=0.5u l=58u b=3
-* Follower, gm of 0.2 mS puts the GATE18 pole near 6 MHz
+* Gain resistor, same segment as XR33A
+XR18 q18 x18 VSS rppd w=0.5u l=96u b=11
+* Follower, gm of 0.2 mS puts the GATE18 pole near 5 MHz
 XMF18 VIN33 x18 GATE18 GATE18 sg13_hv_nmos w=25u l=0.5u ng=5
 * 10 uA follower sink
 XMF18S GATE18 sg18 VSS VSS sg13_hv_nmos w=200u l=2u ng=20

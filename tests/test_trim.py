@@ -8,7 +8,7 @@ from trim import TrimError, trim_word, worst_error_pct
 
 
 def test_low_reading_raises_word():
-    # 1 % low at 0.25 % a code needs four codes up
+    # 1 % low at 0.28 % a code needs 3.6 codes up
     assert trim_word(1.188, 1.2) == 20
 
 
@@ -26,9 +26,17 @@ def test_step_scales_correction():
     assert trim_word(1.188, 1.2, step_pct=0.5) == 18
 
 
-def test_word_clamps_at_range():
-    assert trim_word(1.08, 1.2) == 31
-    assert trim_word(1.32, 1.2) == 0
+def test_edges_of_the_range():
+    # 4.2 % low needs 15 codes up, 4.45 % high 16 codes down
+    assert trim_word(1.2 * 0.958, 1.2) == 31
+    assert trim_word(1.2 * 1.0445, 1.2) == 0
+
+
+@pytest.mark.parametrize("measured, word", [(1.08, 16), (1.32, 16), (1.2 * 0.956, 16), (1.2 * 1.047, 16),
+                                            (1.197, 31), (1.203, 0)])
+def test_correction_beyond_range_fails(measured, word):
+    with pytest.raises(TrimError, match="outside 0 to 31"):
+        trim_word(measured, 1.2, word=word)
 
 
 @pytest.mark.parametrize("value", [None, "", "abc", float("nan"), float("inf"), -1.2, 0])
@@ -40,6 +48,14 @@ def test_garbled_reading_fails(value):
 def test_implausible_reading_fails():
     with pytest.raises(TrimError):
         trim_word(0.6, 1.2)
+    with pytest.raises(TrimError):
+        trim_word(1.2, None)
+
+
+@pytest.mark.parametrize("step", [0, -0.28, "x", float("nan")])
+def test_bad_step_fails(step):
+    with pytest.raises(TrimError):
+        trim_word(1.188, 1.2, step_pct=step)
 
 
 def test_bad_word_fails():
@@ -47,6 +63,8 @@ def test_bad_word_fails():
         trim_word(1.2, 1.2, word=32)
     with pytest.raises(TrimError):
         trim_word(1.2, 1.2, word=3.5)
+    with pytest.raises(TrimError):
+        trim_word(1.2, 1.2, word="16")
 
 
 def test_worst_error_in_both_orders():

@@ -8,9 +8,6 @@ NOMINAL_WORD = 16
 # relative VREF step of one trim code, the mean of the bandgap trim bench at tt
 STEP_PCT = 0.28
 
-# readings further off than this are a test fault, not a part to trim
-PLAUSIBLE_PCT = 15.0
-
 
 class TrimError(ValueError):
     """A reading that cannot be trimmed."""
@@ -31,22 +28,28 @@ def trim_word(measured, target, word=NOMINAL_WORD, step_pct=STEP_PCT):
 
     measured was read with the given word applied. VOUT scales with VREF, and
     each code moves VREF by step_pct percent, so the correction in codes is the
-    relative error divided by the step, rounded to the nearest code and clamped
-    to the 5-bit range.
+    relative error divided by the step, rounded to the nearest code. A word
+    outside the 5-bit range raises TrimError, since the part cannot be trimmed.
     """
     measured = _reading(measured, "measured VOUT")
     target = _reading(target, "target VOUT")
-    if not 0 <= int(word) < 2**BITS or int(word) != word:
+    if isinstance(word, bool) or not isinstance(word, (int, float)) or int(word) != word \
+            or not 0 <= word < 2**BITS:
         raise TrimError(f"word must be an integer from 0 to {2**BITS - 1}, got {word!r}")
-    if not step_pct > 0:
-        raise TrimError(f"step must be positive, got {step_pct!r}")
-    error_pct = 100 * (measured - target) / target
-    if abs(error_pct) > PLAUSIBLE_PCT:
-        raise TrimError(f"VOUT {measured:.4f} V is {error_pct:+.1f} % from {target:.4f} V")
+    try:
+        step_pct = float(step_pct)
+    except (TypeError, ValueError):
+        raise TrimError(f"step is not a number: {step_pct!r}") from None
+    if not (math.isfinite(step_pct) and step_pct > 0):
+        raise TrimError(f"step must be positive and finite, got {step_pct!r}")
 
     # correct in codes
-    codes = -error_pct / step_pct
-    return max(0, min(2**BITS - 1, int(word) + round(codes)))
+    error_pct = 100 * (measured - target) / target
+    trimmed = int(word) + round(-error_pct / step_pct)
+    if not 0 <= trimmed < 2**BITS:
+        raise TrimError(f"VOUT {measured:.4f} V is {error_pct:+.2f} % from {target:.4f} V, which needs word "
+                        f"{trimmed}, outside 0 to {2**BITS - 1}")
+    return trimmed
 
 
 def worst_error_pct(readings):

@@ -2,7 +2,8 @@ Error amplifier loop gain
 .param rail=1.8 vout=1.2 iload=10m cout=1u esr=10m
 .param acvin33=0 acvin18=0 acprobe=0 acinj=0
 .include benches/blocks/error_amp_fixture.inc
-Iload out 0 dc {iload}
+* Electronic load, falling to zero at 0 V so the operating point cannot pull OUT below ground
+Bload out 0 i={iload}*v(out)/sqrt(v(out)*v(out) + 4e-4)
 .option method=gear reltol=1e-4
 .save all
 
@@ -44,5 +45,25 @@ meas ac amp_gain_100k_db find adb at=100k
 let aph = 180/pi*cph((ac1.v(gate33)+ac1.v(gate18))/ac1.v(fb))
 meas ac amp_phase_1hz find aph at=1
 meas ac amp_phase_100k find aph at=100k
+
+* Find the non-dominant poles at their -3 dB points
+let hx = abs((ac1.v(xamp.x33)+ac1.v(xamp.x18))/ac1.v(fb))
+let hg = abs((ac1.v(gate33)+ac1.v(gate18))/(ac1.v(xamp.x33)+ac1.v(xamp.x18)))
+let hf = abs(ac1.v(fb)/ac1.v(sense))
+meas ac hx_ref find hx at=10k
+meas ac hg_ref find hg at=10k
+meas ac hf_ref find hf at=10k
+let hx_rel = hx/hx_ref
+let hg_rel = hg/hg_ref
+let hf_rel = hf/hf_ref
+meas ac x_pole_hz when hx_rel=0.7071 fall=last
+meas ac gate_pole_hz when hg_rel=0.7071 fall=1
+meas ac fb_pole_hz when hf_rel=0.7071 fall=1
+let x_ratio = x_pole_hz/f_cross
+let gate_ratio = gate_pole_hz/f_cross
+let fb_ratio = fb_pole_hz/f_cross
+echo "x_pole_over_crossover = $&x_ratio"
+echo "gate_pole_over_crossover = $&gate_ratio"
+echo "fb_pole_over_crossover = $&fb_ratio"
 .endc
 .end

@@ -2,14 +2,20 @@ Error amplifier output noise
 .param rail=1.8 vout=1.2 iload=10m cout=1u esr=10m
 .param acvin33=0 acvin18=0 acprobe=0 acinj=0
 .include benches/blocks/error_amp_fixture.inc
-Iload out 0 dc {iload}
+* Electronic load, falling to zero at 0 V so the operating point cannot pull OUT below ground
+Bload out 0 i={iload}*v(out)/sqrt(v(out)*v(out) + 4e-4)
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
+echo "error_amp_noise: operating point"
+op
+let noise_gain = v(out)/v(vref)
+set ngain = $&noise_gain
+echo "noise_gain = $ngain"
 echo "error_amp_noise: 10 Hz to 100 kHz"
-alter vref acmag=1
-noise v(out) vref dec 20 10 100k 1
+alter vnin acmag=1
+noise v(out) vnin dec 20 10 100k 1
 setplot noise2
 let total = onoise_total*1e6
 echo "vn_uvrms = $&total"
@@ -103,13 +109,12 @@ let amp2 = amp2 + onoise_total_n.xamp.xr33c.nr1^2
 let amp2 = amp2 + onoise_total_n.xamp.xr33b.nr1^2
 let amp2 = amp2 + onoise_total_n.xamp.xr33a.nr1^2
 let amp2 = amp2 + onoise_total_n.xamp.xr18.nr1^2
+* Report the device totals as ngspice integrates them, referred to the VREF pin
 let amp = sqrt(amp2)*1e6
 let bias = sqrt(bias2)*1e6
 let string = sqrt(onoise_total_n.xrtop.nr1^2 + onoise_total_n.xrbot.nr1^2)*1e6
-let reference = onoise_total_rref*1e6
-echo "amp_uvrms = $&amp"
-echo "bias_uvrms = $&bias"
-echo "divider_uvrms = $&string"
-echo "vref_resistor_uvrms = $&reference"
+echo "amp_in_uvrms = $&amp"
+echo "bias_in_uvrms = $&bias"
+echo "divider_in_uvrms = $&string"
 .endc
 .end

@@ -2,7 +2,8 @@ Error amplifier supply rejection
 .param rail=1.8 vout=1.2 iload=10m cout=1u esr=10m
 .param acvin33=1 acvin18=0 acprobe=0 acinj=0
 .include benches/blocks/error_amp_fixture.inc
-Iload out 0 dc {iload}
+* Electronic load, falling to zero at 0 V so the operating point cannot pull OUT below ground
+Bload out 0 i={iload}*v(out)/sqrt(v(out)*v(out) + 4e-4)
 .option method=gear reltol=1e-4
 .save v(out) v(gate33) v(gate18) v(vin33) v(vin18)
 
