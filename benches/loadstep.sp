@@ -9,20 +9,24 @@ Polaris-ldo load step
 .param vset={1 + 0.1*code} cout=1u
 VSENSE out sense 0
 
-* 0.1 mA at the operating point, 10 mA from 20 us, 100 ns edge
+* 0.1 to 10 mA with 100 ns edges
 RLIGHT out 0 {vset/0.1m}
-ILOAD out 0 dc 0 pwl(0 0 20u 0 20.1u 9.9m)
+ILOAD out 0 dc 0 pwl(0 0 2.5m 0 2.5001m 9.9m 2.7m 9.9m 2.7001m 0)
 
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out)
-tran 0.1u 150u 0 1u
-meas tran vbefore avg v(out) from=10u to=20u
-meas tran vmin min v(out) from=20u to=150u
-meas tran vafter avg v(out) from=130u to=150u
+tran 0.1u 2.9m 2.3m 1u
+meas tran vbefore avg v(out) from=2.4m to=2.5m
+meas tran vmin min v(out) from=2.5m to=2.7m
+meas tran vafter avg v(out) from=2.65m to=2.7m
+meas tran vmax max v(out) from=2.7m to=2.9m
 let under = 1000*(vbefore - vmin)
+let over = 1000*(vmax - vafter)
 let settled = 1000*(vbefore - vafter)
 echo "undershoot_mv = $&under"
+echo "overshoot_mv = $&over"
 echo "drop_mv = $&settled"
 .endc
 .end

@@ -6,11 +6,12 @@ Polaris-ldo power-up with soft-start
 
 * top or bottom code of the rail, 0.1 mA load
 .param code={top > 0.5 ? (rail < 2.5 ? 3 : 15) : 0}
-* rails, DVDD and the pins ramp from zero together
-.param vset={1 + 0.1*code} tstop=4m tdvdd={tramp} powerup=1
+* DVDD and the pins ramp with the rails
+.param vset={1 + 0.1*code} tstop=4m tdvdd={tramp}
 VSENSE out sense 0
 RLIGHT out 0 {vset/0.1m}
 
+.option method=gear reltol=1e-4
 * the step control resolves the soft-start, so the cap is 5 us
 .tran 5u {tstop}
 .control

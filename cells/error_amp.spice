@@ -88,9 +88,10 @@ XMB8 yreset yreset VSS VSS sg13_hv_nmos w=10u l=4u ng=1
 * Ten more copies of the pair while both paths are off
 * The 1 uA level alone needs some 40 us to charge CY after the bias comes up, which is after bok
 * at a fast ramp. The integrator then starts from 0 V, below its working range, and settles late.
-XMB7H yreset pb yh1 VIN33 sg13_hv_pmos w=200u l=2u ng=10
-XSH1 yh1 EN33 yh2 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
-XSH2 yh2 EN18 VIN33 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
+XMB7H yh1 pb VIN33 VIN33 sg13_hv_pmos w=200u l=2u ng=10
+* Switches on the drain side, so the source copy stays at VIN33 and its drain has a DC path
+XSH1 yh2 EN33 yh1 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
+XSH2 yreset EN18 yh2 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
 XMB8H yreset yreset VSS VSS sg13_hv_nmos w=100u l=4u ng=10
 
 * Hold the integrator while both paths are off

@@ -286,4 +286,27 @@ XM21B B3 S2 C1 VSS sg13_hv_nmos w=4u l=0.45u ng=2
 * Select halves by S3
 XM30A C0 S3B FB VSS sg13_hv_nmos w=4u l=0.45u ng=2
 XM30B C1 S3 FB VSS sg13_hv_nmos w=4u l=0.45u ng=2
+
+* Hold the tree nodes on a DC path
+* With valid selects every tree node reaches a tap, but with VIN33 absent all switches are off and
+* the nodes float. A high-value resistor from each node to a tap of its own branch keeps it defined.
+* Its bleed through the selected path raises or lowers the tap, so the value grows with the voltage
+* a branch spans, and the upper nodes go to a tap near the middle of their branch.
+* 11 MOhm between neighbouring taps
+XRK0 A0 TAP0 VSS rhigh w=0.5u l=338u b=9
+XRK1 A1 TAP2 VSS rhigh w=0.5u l=338u b=9
+XRK2 A2 TAP4 VSS rhigh w=0.5u l=338u b=9
+XRK3 A3 TAP6 VSS rhigh w=0.5u l=338u b=9
+XRK4 A4 TAP8 VSS rhigh w=0.5u l=338u b=9
+XRK5 A5 TAP10 VSS rhigh w=0.5u l=338u b=9
+XRK6 A6 TAP12 VSS rhigh w=0.5u l=338u b=9
+XRK7 A7 TAP14 VSS rhigh w=0.5u l=338u b=9
+* 22 MOhm across four taps
+XRK8 B0 TAP2 VSS rhigh w=0.5u l=338u b=19
+XRK9 B1 TAP6 VSS rhigh w=0.5u l=338u b=19
+XRK10 B2 TAP10 VSS rhigh w=0.5u l=338u b=19
+XRK11 B3 TAP14 VSS rhigh w=0.5u l=338u b=19
+* 55 MOhm across eight taps
+XRK12 C0 TAP3 VSS rhigh w=0.5u l=338u b=49
+XRK13 C1 TAP11 VSS rhigh w=0.5u l=338u b=49
 .ends fb_string

@@ -87,36 +87,44 @@ XMH10 EN18 EN18B VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
 * swings 3 pF to VIN33 within 100 ns, and holds against the follower's residual drive
 XMP33 GATE33 EN33 VIN33 VIN33 sg13_hv_pmos w=4u l=0.45u ng=1
 
-* Pull GATE18 off with about 15 uA
-* The array returns most of its gate charge to VIN18, so a hard pull shows up there as a
-* current spike. A mirror from IBDRV sets the pull instead, 15 times a 1 uA reference from
-* VMAX18, which still moves the gate 0.3 V in some 200 ns.
-XMR PG18 PG18 VMAX18 VMAX18 sg13_hv_pmos w=1u l=1u ng=1
-XMP18 GATE18 PG18 VMAX18 VMAX18 sg13_hv_pmos w=15u l=1u ng=3
-* reference sink, on while EN18 is low
-XMRS PG18 IBDRV NR VSS sg13_hv_nmos w=2u l=4u ng=1
-XMRE NR EN18B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* release, shorts the mirror gate to VMAX18 while EN18 is high
-XMRR PG18 EN18B VMAX18 VMAX18 sg13_hv_pmos w=1u l=0.45u ng=1
-* bias-free keeper that turns the array off before IBDRV is up
-XMRK GATE18 EN18 VMAX18 VMAX18 sg13_hv_pmos w=0.5u l=10u ng=1
+* Supply the VMAX18 domain: VHIGH = max(VIN33, VMAX18)
+* Bias-free pair. While VIN33 is present it sits at least 0.5 V above VMAX18 and VHIGH is VIN33.
+* While VIN33 is absent or ramping, VHIGH follows VMAX18 and nothing conducts into VIN33.
+* 4u for the GATE18 pull at 1 V of gate drive, VIN33 3.0 V against VIN18 1.98 V
+XMWA VHIGH VMAX18 VIN33 VHIGH sg13_hv_pmos w=4u l=0.45u ng=1
+* only charges the wells of VHIGH
+XMWB VHIGH VIN33 VMAX18 VHIGH sg13_hv_pmos w=1u l=0.45u ng=1
+
+* Pull GATE18 off to VHIGH with 8 uA
+* The off level lies above VIN18 and OUT whatever the selector does. The array returns its gate
+* charge to VIN18, so a mirror from IBDRV limits the pull and with it the spike there.
+* 1 uA reference of its own, so that the pull's edges do not reach the comparator bias NP
+XMB4 NG IBDRV VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMB5 NG NG VIN33 VIN33 sg13_hv_pmos w=2u l=4u ng=1
+* 8 times the reference
+XMPU PU NG VHIGH VHIGH sg13_hv_pmos w=16u l=4u ng=2
+* switch, on while EN18 is low
+XMPS GATE18 EN18 PU VHIGH sg13_hv_pmos w=2u l=0.45u ng=1
+* bias-free keeper that holds the array off before IBDRV is up and while VIN33 is absent
+XMRK GATE18 EN18 VHIGH VHIGH sg13_hv_pmos w=0.5u l=10u ng=1
 
 * Pick the VMAX18 source: GA = NAND(OL, GB), GB = NAND(OLB, GA)
 * Cross-coupled NANDs give break-before-make, so OUT and VIN18 are never joined. Long devices
 * slow the switch edges, which would otherwise kick VMAX18 and through the array's junctions VIN18.
 * The choice follows the comparator alone. Gated by BOK it let VMAX18 float down with a
 * collapsing VIN18 once bok fell, and the array then conducted from OUT into VIN18.
-XMV1 GA OL VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
-XMV3 GA GB VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
+* The NANDs run on VHIGH, so with VIN33 absent both outputs sit at VMAX18 and both switches are off.
+XMV1 GA OL VHIGH VHIGH sg13_hv_pmos w=1u l=4u ng=1
+XMV3 GA GB VHIGH VHIGH sg13_hv_pmos w=1u l=4u ng=1
 XMV4 GA OL NA2 VSS sg13_hv_nmos w=1u l=4u ng=1
 XMV6 NA2 GB VSS VSS sg13_hv_nmos w=1u l=4u ng=1
-XMV7 GB OLB VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
-XMV9 GB GA VIN33 VIN33 sg13_hv_pmos w=1u l=4u ng=1
+XMV7 GB OLB VHIGH VHIGH sg13_hv_pmos w=1u l=4u ng=1
+XMV9 GB GA VHIGH VHIGH sg13_hv_pmos w=1u l=4u ng=1
 XMV10 GB OLB NB2 VSS sg13_hv_nmos w=1u l=4u ng=1
 XMV12 NB2 GA VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 
 * Switch VMAX18 to VIN18 or OUT
-* full VIN33 gate drive, sized to recharge GATE18 through the off pull without a sag in VMAX18
+* full gate drive, to hold VMAX18 at its rail while the array's gate swings
 XMSA VMAX18 GA VIN18 VMAX18 sg13_hv_pmos w=10u l=0.45u ng=2
 XMSB VMAX18 GB OUT VMAX18 sg13_hv_pmos w=10u l=0.45u ng=2
 
@@ -124,6 +132,6 @@ XMSB VMAX18 GB OUT VMAX18 sg13_hv_pmos w=10u l=0.45u ng=2
 * small cross-coupled pair, it only carries n-well leakage
 XMSC VMAX18 OUT VIN18 VMAX18 sg13_hv_pmos w=2u l=0.45u ng=1
 XMSD VMAX18 VIN18 OUT VMAX18 sg13_hv_pmos w=2u l=0.45u ng=1
-* reservoir for the GATE18 pull during a changeover
+* holds VMAX18 against the gate swing during the break-before-make gap
 XCV VMAX18 VSS cap_cmim w=20u l=20u
 .ends rail_driver

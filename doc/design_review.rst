@@ -114,3 +114,110 @@ a second reading of the plan and the specification.
        2.6 V for VIN33.
      - Row startup_slow_rail, a 10 ms VIN18 ramp at 0.1 mA with 0.47 and
        2.2 uF.
+
+Review of the first cut
+-----------------------
+
+The first cut of every leaf, the top cell and the benches was read in the same
+way, with short runs where a case needed a figure. The rows below give each
+fault found there with its fix and the row, bench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The fast gain was gm of the PTAT-biased pair, set by the bandgap's
+       rppd resistor, times an rhigh gain resistor. The two types do not
+       track, so the gain was 2.5 dB high at ss_cold and 2.9 dB low at
+       ff_hot, and at 1.0 V, 10 mA, 0.47 uF on the 1.8 V rail at ss_cold the
+       loop crossed over near 1 MHz with 36.7 degrees.
+     - high
+     - The gain resistors are rppd like the PTAT resistor, so gm x Rg holds
+       over the resistor corners. Codes 0 to 3 sit near 34 dB, and the S2
+       and S3 segments raise the upper codes.
+     - Row phase_margin at all 32 conditions of every corner, with rows
+       load_step and psrr_10k. The loop block bench runs at the worst point
+       fed from the real bandgap.
+   * - R10
+     - The whole regulator had no DC operating point of its own. rail_driver
+       had a second DC solution with OUT at VIN18 - 0.1 V and the deselected
+       1.8 V array carrying 7.6 mA, and a node of the fb_string switch tree
+       had no DC path.
+     - high
+     - One DC state of rail_driver for each pin setting, an off state of
+       GATE18 that does not depend on the VMAX18 selector, and a DC path for
+       every node of the switch tree.
+     - Plain noise, psrr and stability decks from their own operating point,
+       and every transient bench starting from it.
+   * - R11
+     - With VIN18 up before VIN33, both selector gates sat at 0 V and joined
+       VIN18 to OUT.
+     - medium
+     - The selector is off while VIN33 is absent.
+     - Bench rail_order with VIN18 first and VIN33 ramping 1 ms later, row
+       rail_order on the peak current between VIN18 and OUT.
+   * - R12
+     - A noise or supply-rejection run from a dead or held operating point
+       read a few uVrms and a high rejection, and both rows passed.
+     - high
+     - Each small-signal bench prints the error of VOUT from its set value at
+       its operating point.
+     - Rows vout_noise, vout_psrr and vout_stability, each at most 1 %.
+   * - R13
+     - The accuracy bench ran one long transient per sample, whose plateaus
+       were not DC points, and it never finished a sample.
+     - high
+     - No transient. One run reads VOUT from .op at 27 C, the trim procedure
+       gives the word, and a second run of the same sample sets the word and
+       every code by altering the pins, with temperature sweeps at 0.1 and
+       10 mA. VREF at the reading word is printed in every run and must agree
+       within 100 ppm.
+     - Rows accuracy (40 samples) and function_trimmed (every corner).
+   * - R14
+     - Every stopped transient was run again with a finer step and then with
+       first-order gear, at up to 5.5 times the run time.
+     - medium
+     - No retries. A stop is a design failure with its note in doc/failures.
+     - Every bench is a plain deck that signoff runs once.
+   * - R15
+     - The trim procedure clamped a correction beyond the 5-bit range without
+       an error.
+     - medium
+     - A correction beyond the range raises an error.
+     - A pytest case of a reading beyond the range.
+   * - R16
+     - The bench drivers re-parsed and printed ngspice's figures, and the
+       crossings run carried its own runner, parser and judge.
+     - medium
+     - Plain decks wherever a deck will do. The crossings become a
+       configuration of their own.
+     - The bench drivers are gone. The crossings configuration is still to
+       be built and stands in signoff/pending.
+   * - R17
+     - The amplifier fixture fed an ideal reference and bias and a resistor
+       for the VMAX18 selector, which hid R9. Wire loads sat on five nets.
+     - medium
+     - The fixture uses the real bandgap, and the long nets between blocks
+       carry estimated wire loads.
+     - The loop block bench. The resistor stand-in for the selector and the
+       wire loads on the other nets are still open in signoff/pending.
+   * - R18
+     - The PMOS bias-line filter of the amplifier sat near 500 Hz, and some
+       size comments of the bandgap disagreed with the devices.
+     - medium
+     - Both bias lines near 52 Hz at tt and 87 Hz at ff_hot, and comments that
+       state the real sizes.
+     - Row noise with its bias-path share.
+   * - R19
+     - At tt, 1.2 V, 10 mA, 1 uF, a change of RAIL_SEL from 1 to 0 dipped
+       18.6 mV and then overshot by 83 mV.
+     - medium
+     - The hand-over between the arrays is to be mended.
+     - Bench railchange in both directions, row rail_change at most 30 mV at
+       every corner.

@@ -42,9 +42,10 @@ set num_threads=1
 save v(L33) v(OUT) v(GATE33) v(GATE18) v(VMAX18) v(EN33) v(EN18) v(VIN33) i(V18) v(RSEL)
 
 * Find the 3.3 V gate level for OUT at 2.5 V
+* Sweep down from the off state, so that OUT rises through 2.5 V on the branch the transient starts from.
 echo "finding the 3.3 V stand-in level"
-dc VL33 1.2 3.0 0.01
-meas dc level33 find v(L33) when v(OUT)=2.5 fall=1
+dc VL33 3.0 1.2 -0.01
+meas dc level33 find v-sweep when v(OUT)=2.5 rise=1
 alter VL33 dc = $&level33
 echo "stand_in_level33_v = $&level33"
 destroy all

@@ -38,9 +38,11 @@ set num_threads=1
 save v(OUT) v(GATE18) v(VMAX18) v(EN18) v(VIN18) i(V18)
 
 * Find the 1.8 V gate level for OUT at 1.3 V
+* Sweep down from the off state. Below some 0.8 V the stand-in pulls OUT up to the comparator
+* threshold, where EN18 falls and the off pull takes the gate over from the 200 kOhm stand-in.
 echo "finding the 1.8 V stand-in level"
-dc VL18 0.2 1.5 0.005
-meas dc level18 find v-sweep when v(OUT)=1.3 fall=1
+dc VL18 1.5 0.6 -0.005
+meas dc level18 find v-sweep when v(OUT)=1.3 rise=1
 alter VL18 dc = $&level18
 echo "stand_in_level18_v = $&level18"
 destroy all

@@ -2,38 +2,36 @@
 
 * board defaults
 .param tramp=100u rail=3.3 top=0 iload=10m cout=1u esr=0.05 trim=16
-.param code=2 ac33=0 ac18=0 tramp18={tramp} tdvdd=20u powerup=0
+.param code=2 ac33=0 ac18=0 tramp18={tramp} tdvdd=20u
 .param tstep=1 v33end={vdd} v18end={vin18} tpin=1 b_rs_end={b_rs}
 .param rail18={rail < 2.5 ? 1 : 0}
 
-* supplies
-* The dc value serves .op, .ac and .noise, and a transient starts from that operating point.
-* With powerup=1 the rails and pins ramp from zero instead. Each rail moves to its end value
-* at tstep.
-.param start33={powerup > 0.5 ? 0 : vdd} start18={powerup > 0.5 ? 0 : vin18}
-.param startdd={powerup > 0.5 ? 0 : dvdd}
-VS33 vin33 0 dc {vdd} pwl(0 {start33} {tramp} {vdd} {tstep} {vdd} {tstep + 10u} {v33end}) ac {ac33}
-VS18 vin18 0 dc {vin18} pwl(0 {start18} {tramp18} {vin18} {tstep} {vin18} {tstep + 10u} {v18end}) ac {ac18}
-VSD dvdd 0 dc {dvdd} pwl(0 {startdd} {tdvdd} {dvdd})
+* supplies ramping from zero
+* The dc value serves .op, .ac and .noise. The pwl ramps up at power-up and moves to its end value at tstep.
+VS33 vin33 0 dc {vdd} pwl(0 0 {tramp} {vdd} {tstep} {vdd} {tstep + 10u} {v33end}) ac {ac33}
+VS18 vin18 0 dc {vin18} pwl(0 0 {tramp18} {vin18} {tstep} {vin18} {tstep + 10u} {v18end}) ac {ac18}
+VSD dvdd 0 dc {dvdd} pwl(0 0 {tdvdd} {dvdd})
 
 * digital pins from DVDD-level drivers
+* DVDD and the pins are up in 20 us, ahead of the rails, as on a chip whose core supply comes up
+* first. With both ramping together ngspice stopped at 16 us at ss_cold on the 1.8 V rail.
 .param b_en=1 b_rs={rail18}
 .param b_v0={floor(code/1) - 2*floor(code/2)} b_v1={floor(code/2) - 2*floor(code/4)}
 .param b_v2={floor(code/4) - 2*floor(code/8)} b_v3={floor(code/8) - 2*floor(code/16)}
 .param b_t0={floor(trim/1) - 2*floor(trim/2)} b_t1={floor(trim/2) - 2*floor(trim/4)}
 .param b_t2={floor(trim/4) - 2*floor(trim/8)} b_t3={floor(trim/8) - 2*floor(trim/16)}
 .param b_t4={floor(trim/16) - 2*floor(trim/32)}
-VPEN pen 0 dc {b_en*dvdd} pwl(0 {startdd*b_en} {tdvdd} {b_en*dvdd})
-VPRS prs 0 dc {b_rs*dvdd} pwl(0 {startdd*b_rs} {tdvdd} {b_rs*dvdd} {tpin} {b_rs*dvdd} {tpin + 10n} {b_rs_end*dvdd})
-VPV0 pv0 0 dc {b_v0*dvdd} pwl(0 {startdd*b_v0} {tdvdd} {b_v0*dvdd})
-VPV1 pv1 0 dc {b_v1*dvdd} pwl(0 {startdd*b_v1} {tdvdd} {b_v1*dvdd})
-VPV2 pv2 0 dc {b_v2*dvdd} pwl(0 {startdd*b_v2} {tdvdd} {b_v2*dvdd})
-VPV3 pv3 0 dc {b_v3*dvdd} pwl(0 {startdd*b_v3} {tdvdd} {b_v3*dvdd})
-VPT0 pt0 0 dc {b_t0*dvdd} pwl(0 {startdd*b_t0} {tdvdd} {b_t0*dvdd})
-VPT1 pt1 0 dc {b_t1*dvdd} pwl(0 {startdd*b_t1} {tdvdd} {b_t1*dvdd})
-VPT2 pt2 0 dc {b_t2*dvdd} pwl(0 {startdd*b_t2} {tdvdd} {b_t2*dvdd})
-VPT3 pt3 0 dc {b_t3*dvdd} pwl(0 {startdd*b_t3} {tdvdd} {b_t3*dvdd})
-VPT4 pt4 0 dc {b_t4*dvdd} pwl(0 {startdd*b_t4} {tdvdd} {b_t4*dvdd})
+VPEN pen 0 dc {b_en*dvdd} pwl(0 0 {tdvdd} {b_en*dvdd})
+VPRS prs 0 dc {b_rs*dvdd} pwl(0 0 {tdvdd} {b_rs*dvdd} {tpin} {b_rs*dvdd} {tpin + 10n} {b_rs_end*dvdd})
+VPV0 pv0 0 dc {b_v0*dvdd} pwl(0 0 {tdvdd} {b_v0*dvdd})
+VPV1 pv1 0 dc {b_v1*dvdd} pwl(0 0 {tdvdd} {b_v1*dvdd})
+VPV2 pv2 0 dc {b_v2*dvdd} pwl(0 0 {tdvdd} {b_v2*dvdd})
+VPV3 pv3 0 dc {b_v3*dvdd} pwl(0 0 {tdvdd} {b_v3*dvdd})
+VPT0 pt0 0 dc {b_t0*dvdd} pwl(0 0 {tdvdd} {b_t0*dvdd})
+VPT1 pt1 0 dc {b_t1*dvdd} pwl(0 0 {tdvdd} {b_t1*dvdd})
+VPT2 pt2 0 dc {b_t2*dvdd} pwl(0 0 {tdvdd} {b_t2*dvdd})
+VPT3 pt3 0 dc {b_t3*dvdd} pwl(0 0 {tdvdd} {b_t3*dvdd})
+VPT4 pt4 0 dc {b_t4*dvdd} pwl(0 0 {tdvdd} {b_t4*dvdd})
 
 * pin source resistance
 RPEN pen en 1k
