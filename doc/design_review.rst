@@ -143,25 +143,32 @@ fault found there with its fix and the row, bench or run that now covers it.
        and S3 segments raise the upper codes.
      - Row phase_margin at all 32 conditions of every corner, with rows
        load_step and psrr_10k. The loop block bench runs at the worst point
-       fed from the real bandgap.
+       fed from the real bandgap. In the CI run of b4a3f5f every run that gave
+       a figure met 45 degrees (worst 45.4 at ss_cold), and 13 of the 96 runs
+       gave none, so the row stays in signoff/pending.
    * - R10
      - The whole regulator had no DC operating point of its own. rail_driver
        had a second DC solution with OUT at VIN18 - 0.1 V and the deselected
        1.8 V array carrying 7.6 mA, and a node of the fb_string switch tree
        had no DC path.
      - high
-     - One DC state of rail_driver for each pin setting, an off state of
-       GATE18 that does not depend on the VMAX18 selector, and a DC path for
-       every node of the switch tree.
-     - Plain noise, psrr and stability decks from their own operating point,
-       and every transient bench starting from it.
+     - GATE18 is pulled off to VHIGH, the higher of VIN33 and VMAX18, so its
+       off level no longer depends on the selector, and no mirror reference
+       loads VMAX18. Every node of the switch tree has a resistor to a tap of
+       its own branch. The hold copy of the integrator level has its switches
+       on the drain side, so its source node no longer floats.
+     - Open. The whole regulator's .op still fails through gmin and source
+       stepping, so the small-signal benches still power the regulator up
+       first. This stands in signoff/pending.
    * - R11
      - With VIN18 up before VIN33, both selector gates sat at 0 V and joined
        VIN18 to OUT.
      - medium
      - The selector is off while VIN33 is absent.
      - Bench rail_order with VIN18 first and VIN33 ramping 1 ms later, row
-       rail_order on the peak current between VIN18 and OUT.
+       rail_order on the peak current between VIN18 and OUT. The row is not
+       met yet: with VIN33 at 0 V the body diode of the 1.8 V follower in
+       error_amp clamps GATE18 near 0.56 V, and the 1.8 V array conducts.
    * - R12
      - A noise or supply-rejection run from a dead or held operating point
        read a few uVrms and a high rejection, and both rows passed.
@@ -178,13 +185,17 @@ fault found there with its fix and the row, bench or run that now covers it.
        every code by altering the pins, with temperature sweeps at 0.1 and
        10 mA. VREF at the reading word is printed in every run and must agree
        within 100 ppm.
-     - Rows accuracy (40 samples) and function_trimmed (every corner).
+     - Rows accuracy (40 samples) and function_trimmed (every corner). Both
+       give no figure yet, because the read run's operating point does not
+       converge (R10).
    * - R14
      - Every stopped transient was run again with a finer step and then with
        first-order gear, at up to 5.5 times the run time.
      - medium
      - No retries. A stop is a design failure with its note in doc/failures.
-     - Every bench is a plain deck that signoff runs once.
+     - Open with R10. The accuracy bench runs no transient and is never
+       retried, but the other benches of the whole regulator keep their
+       retries until the operating point converges by itself.
    * - R15
      - The trim procedure clamped a correction beyond the 5-bit range without
        an error.
@@ -197,8 +208,8 @@ fault found there with its fix and the row, bench or run that now covers it.
      - medium
      - Plain decks wherever a deck will do. The crossings become a
        configuration of their own.
-     - The bench drivers are gone. The crossings configuration is still to
-       be built and stands in signoff/pending.
+     - Open. The bench drivers go with R10, and the crossings configuration
+       is still to be built. Both stand in signoff/pending.
    * - R17
      - The amplifier fixture fed an ideal reference and bias and a resistor
        for the VMAX18 selector, which hid R9. Wire loads sat on five nets.
@@ -213,11 +224,11 @@ fault found there with its fix and the row, bench or run that now covers it.
      - medium
      - Both bias lines near 52 Hz at tt and 87 Hz at ff_hot, and comments that
        state the real sizes.
-     - Row noise with its bias-path share.
+     - Row noise with its bias-path share, and the amplifier block benches.
    * - R19
      - At tt, 1.2 V, 10 mA, 1 uF, a change of RAIL_SEL from 1 to 0 dipped
        18.6 mV and then overshot by 83 mV.
      - medium
      - The hand-over between the arrays is to be mended.
-     - Bench railchange in both directions, row rail_change at most 30 mV at
-       every corner.
+     - Not built yet. The bench in both directions and its row stand in
+       signoff/pending.

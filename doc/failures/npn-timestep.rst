@@ -31,3 +31,13 @@ bench's runs) goes straight to first-order gear with trtol=50.
 Each stopped attempt keeps its log in the run folder, and a run whose last
 attempt stops fails. The 1 TOhm shunt on every node, tried first, cured some
 stops at tt but kept every ss_cold power-up from converging, and was taken out.
+
+Still open. The retries are a workaround, not a fix. The bandgap's cascode
+bias line vcp drove six cascode gates and the npn QB with no decoupling, and
+it slewed at 2.95 V/us during the start-up kick at ss_cold. A 1.9 pF cap_cmim
+from VIN33 to vcp now cuts that to 0.47 V/us. The bandgap block benches ran
+through before and after this change, so the stop could not be reproduced at
+block level, and the change has not yet been shown to remove the stops in the
+whole regulator. A power-up before the loop-gain analysis at tt, on the
+3.3 V rail at 2.5 V, 0.1 mA, 2.2 uF and 0.1 Ohm, still stopped in a signoff
+sim run after the change.

@@ -28,9 +28,21 @@ temperature from the same nodesets does not. The accuracy bench therefore
 records a state at every code in one stepping transient and sweeps the
 temperature from each.
 
-Still open. In the CI run of 0970cff the accuracy bench finished no sample.
-Where the state run got through, the first check run, at the reading code
-from its own state, often did not converge. Its operating point fell back to
-a transient one in 21 of the 40 samples. The state run stopped with "timestep
-too small" in most of the others. Rows accuracy and function_trimmed stay
-pending.
+Still open. The whole regulator must find its operating point by itself,
+and it does not yet. Runs of a plain .op at tt on the 3.3 V rail, with the top
+cell cut down block by block, located the failure. With the level shifters,
+bandgap, startup, fb_string and error_amp alone the operating point converged,
+and adding rail_driver made it fail. Three faults were found and mended on the
+way: the second DC state of the rail driver (see its own note), tree nodes of
+the feedback string with no DC path while VIN33 is absent, and the hold copy of
+the integrator level in error_amp, whose source node floated between two off
+switches while a path was enabled. Its switches now sit on the drain side.
+
+The operating point still fails after these fixes. With an ideal enable in
+place of EN33 it converged, and a DC sweep of bias-ok stopped where EN33 turns
+on, which closes the whole loop within one Newton step. At ss_cold the 28 and
+56 MOhm bias-line filters of the amplifier also stopped it in a block run.
+Nodesets from a power-up state helped only in large and fragile sets: all 742
+node voltages converged at once, a set of 138 converged, and a larger set of
+159 that contained it did not. A short list of nodesets is therefore no fix,
+and the benches keep the two passes until the circuit converges by itself.

@@ -32,9 +32,11 @@ schematic.
                       break-before-make between the arrays
 ```
 
-The amplifier has a fast path of about 37 dB, which sets the load-step
+The amplifier has a fast path of about 34 dB, which sets the load-step
 response and the supply rejection, and a slow integrating path that brings the
-DC gain above 80 dB. Each gate is its rail less I x R, with a matched replica
+DC gain above 80 dB. The fast gain is gm of the PTAT-biased input pair times a
+gain resistor of rppd, the type of the bandgap's PTAT resistor, so it holds
+over the resistor corners and temperature. Each gate is its rail less I x R, with a matched replica
 beside its follower, so the gate follows its rail and both paths behave alike.
 The top VSEL bits shorten the 3.3 V path's gain resistor, which raises the
 fast gain at the upper codes where the feedback factor is small.
@@ -60,40 +62,50 @@ Below that both arrays are off and the soft-start waits.
 ## Results
 
 The figures below come from the schematic, in the CI run (`.ci/run` on a clean
-clone) of commit 0970cff on 2026-12-23, which ended in SIGNOFF OPEN after
-86 minutes. They are the worst over the row's conditions at each corner. A
-dash is a run that gave no figure, and such rows stand in `signoff/pending`
-with the reason.
+clone) of commit b4a3f5f on 2026-12-23, which ended in SIGNOFF OPEN after
+53 minutes on 8 cores. They are the worst over the row's conditions at each
+corner. A dash is a corner where a run gave no figure, and such rows stand in
+`signoff/pending` with the reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, VOUT error at 1.2 V, 10 mA | at most 1.5 % | 0.134 % | | |
-| noise, 10 Hz to 100 kHz at 1.2 V, 10 mA | at most 60 uVrms | 36.3 | 31.3 | 41.0 |
-| psrr_10k from the active rail | at least 40 dB | 52.2 | 53.3 | 47.9 |
-| psrr_1meg (stretch) | at least 30 dB | 33.0 | 29.0 | 37.3 |
-| dropout, error at 250 mV headroom | at most 1 % | 0.145 | 0.073 | 0.202 |
-| load_step at 1.2 V | at most 30 mV | 14.8 | 10.3 | 22.7 |
-| load_step_top at 2.5 V and 1.3 V | at most 30 mV | | | 21.8 (worst) |
-| phase_margin, worst of the runs that gave a figure | at least 45 degrees | 55.6 | 36.7 | 69.0 |
-| startup_settle | at most 2 ms | | 1.25 (worst) | |
-| startup_overshoot | at most 2 % | | | 0.34 (worst) |
-| startup_slow_rail | at most 2 % | | | 0.37 (worst) |
-| reverse_rail_change, peak into VIN18 | at most 10 uA | 5.15 | - | 3.68 |
-| reverse_rail_loss, peak into VIN18 | at most 10 uA | | | 1.43 (worst, at tt) |
-| quiescent, no load | at most 150 uA | 90.0 | | |
+| function_typical, VOUT error at 1.2 V, 10 mA | at most 1.5 % | 0.146 % | | |
+| noise, 10 Hz to 100 kHz at 1.2 V, 10 mA | at most 60 uVrms | 36.9 | 32.6 | 40.9 |
+| psrr_10k from the active rail | at least 40 dB | 52.3 | 53.6 | 47.9 |
+| psrr_1meg (stretch) | at least 30 dB | 37.7 | 37.0 | 38.6 |
+| dropout, error at 250 mV headroom | at most 1 % | 0.146 | 0.072 | 0.201 |
+| load_step at 1.2 V | at most 30 mV | 21.5 | 19.7 | 24.7 |
+| load_step_top at 2.5 V and 1.3 V | at most 30 mV | 20.8 | 19.2 | 24.1 |
+| phase_margin, worst of the runs that gave a figure | at least 45 degrees | 48.5 (-) | 45.4 (-) | 54.3 (-) |
+| startup_settle | at most 2 ms | 0.83 | 1.23 | 0.52 |
+| startup_overshoot | at most 2 % | 0.12 | 0.01 | 0.41 |
+| startup_slow_rail | at most 2 % | 0.08 | 0.00 | 0.34 |
+| reverse_rail_change, peak into VIN18 | at most 10 uA | 4.51 | 6.56 | - |
+| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.32 | 1.15 | 1.30 |
+| rail_order, peak from VIN18 into OUT with VIN33 absent | at most 10 uA | 11700 | 33300 | 63000 |
+| vout_noise and vout_psrr, VOUT error at the operating point | at most 1 % | 0.15 | 0.35 | 0.22 |
+| quiescent, no load | at most 150 uA | 87.9 | | |
 
-Where a row shows one worst figure, that is the worst over all three corners.
-Row phase_margin misses its limit at ss_cold at 1.0 V on the 1.8 V rail with
-0.47 uF and 10 mA, where the crossover is 992 kHz, and 16 of its 96 runs gave
-no figure. The accuracy bench reads and trims VOUT, but its run through every
-code stops in the simulator, so rows accuracy and function_trimmed are not
-measured. The run writes the whole table to
-`build/signoff/polaris_ldo/spec/table.md`.
+Row phase_margin gave no figure in 13 of its 96 runs, 7 at tt, 4 at ss_cold
+and 2 at ff_hot, because the power-up before the analysis stopped. Row
+vout_stability has the same gaps. Row rail_order misses its limit, because the
+body diode of the 1.8 V follower clamps GATE18 while VIN33 is absent. Rows
+accuracy and function_trimmed are not measured, because the accuracy bench
+reads VOUT from an operating point that does not converge by itself yet. The
+run writes the whole table to `build/signoff/polaris_ldo/spec/table.md`.
 
-Long transients of the whole regulator stop at random switching events with
-"timestep too small" in the kit's npn13G2 model. The benches run such a
-transient again with a finer step cap and then with first-order gear, and say
-so in the run's log.
+The whole regulator does not yet find its DC operating point by itself. The
+noise, supply-rejection and loop-gain benches therefore power the regulator
+up in a transient and start their operating point from its end state
+(`benches/powered_up.py`). Long transients of the whole regulator stop at
+switching events with "timestep too small" in the kit's npn13G2 model, and the
+benches run such a transient again with a finer step cap and then with
+first-order gear, and say so in the run's log.
+
+The slowest benches of that run, in core-minutes summed over their runs from
+the times of their run folders, were stability (112), reverse (83, with one
+run of 30 minutes on its last attempt), startup (71) and loadstep (26). The
+whole run took about 340 core-minutes.
 
 ## Set-up and use
 
