@@ -1,5 +1,5 @@
 * Error amplifier with gate followers
-.subckt error_amp VREF FB GATE33 GATE18 EN33 EN33B EN18 EN18B S2 S2B S3 S3B IBAMP VIN33 VIN18 VSS
+.subckt error_amp VREF FB GATE33 GATE18 EN33 EN33B EN18 EN18B S2 S2B S3 S3B IBAMP VIN33 VIN18 VHIGH VSS
 
 * Bias input and filtered NMOS line
 * 5 uA at the sink density, L=24u for matching with the fold sinks
@@ -151,7 +151,9 @@ XMR18 q18 q18 VIN18 VIN18 sg13_hv_nmos w=25u l=0.5u ng=5
 * Gain resistor, same segment as XR33A
 XR18 q18 x18 VSS rppd w=0.5u l=96u b=11
 * Follower, gm of 0.2 mS puts the GATE18 pole near 5 MHz
-XMF18 VIN33 x18 GATE18 GATE18 sg13_hv_nmos w=25u l=0.5u ng=5
+* Drain on VHIGH, the higher of VIN33 and VMAX18 from rail_driver. On VIN33 the body diode to the
+* drain held GATE18 near 0.56 V while VIN33 was absent, and the 1.8 V array drove OUT from VIN18.
+XMF18 VHIGH x18 GATE18 GATE18 sg13_hv_nmos w=25u l=0.5u ng=5
 * 10 uA follower sink
 XMF18S GATE18 sg18 VSS VSS sg13_hv_nmos w=200u l=2u ng=20
 .ends error_amp

@@ -1,5 +1,5 @@
 * Rail-select driver and VMAX18 selector
-.subckt rail_driver RSEL RSELB BOK BOKB OUT GATE33 GATE18 VMAX18 EN33 EN33B EN18 EN18B IBDRV VIN33 VIN18 VSS
+.subckt rail_driver RSEL RSELB BOK BOKB SELOK OUT GATE33 GATE18 VMAX18 VHIGH EN33 EN33B EN18 EN18B IBDRV VIN33 VIN18 VSS
 
 * Bias from IBDRV
 * long devices for a clean 1 uA mirror in weak inversion
@@ -108,20 +108,27 @@ XMPS GATE18 EN18 PU VHIGH sg13_hv_pmos w=2u l=0.45u ng=1
 * bias-free keeper that holds the array off before IBDRV is up and while VIN33 is absent
 XMRK GATE18 EN18 VHIGH VHIGH sg13_hv_pmos w=0.5u l=10u ng=1
 
-* Pick the VMAX18 source: GA = NAND(OL, GB), GB = NAND(OLB, GA)
+* Pick the VMAX18 source: GA = NAND(OL, GB, SELOK), GB = NAND(OLB, GA, SELOK)
 * Cross-coupled NANDs give break-before-make, so OUT and VIN18 are never joined. Long devices
 * slow the switch edges, which would otherwise kick VMAX18 and through the array's junctions VIN18.
 * The choice follows the comparator alone. Gated by BOK it let VMAX18 float down with a
 * collapsing VIN18 once bok fell, and the array then conducted from OUT into VIN18.
 * The NANDs run on VHIGH, so with VIN33 absent both outputs sit at VMAX18 and both switches are off.
+* SELOK from startup (core current in range and VIN33 up) holds both switches off while the
+* comparator has no bias. During a VIN33 ramp with VIN18 up, OL and OLB were undefined, GB fell,
+* and VIN18 fed OUT through the wells of the 1.8 V array. The bias-free pair then holds VMAX18.
 XMV1 GA OL VHIGH VHIGH sg13_hv_pmos w=1u l=4u ng=1
 XMV3 GA GB VHIGH VHIGH sg13_hv_pmos w=1u l=4u ng=1
 XMV4 GA OL NA2 VSS sg13_hv_nmos w=1u l=4u ng=1
-XMV6 NA2 GB VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XMV6 NA2 GB NA3 VSS sg13_hv_nmos w=1u l=4u ng=1
+XMV2 GA SELOK VHIGH VHIGH sg13_hv_pmos w=1u l=4u ng=1
+XMV5 NA3 SELOK VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 XMV7 GB OLB VHIGH VHIGH sg13_hv_pmos w=1u l=4u ng=1
 XMV9 GB GA VHIGH VHIGH sg13_hv_pmos w=1u l=4u ng=1
 XMV10 GB OLB NB2 VSS sg13_hv_nmos w=1u l=4u ng=1
-XMV12 NB2 GA VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XMV12 NB2 GA NB3 VSS sg13_hv_nmos w=1u l=4u ng=1
+XMV8 GB SELOK VHIGH VHIGH sg13_hv_pmos w=1u l=4u ng=1
+XMV11 NB3 SELOK VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 
 * Switch VMAX18 to VIN18 or OUT
 * full gate drive, to hold VMAX18 at its rail while the array's gate swings

@@ -1,5 +1,5 @@
 * Bandgap start-up and bias-ok detector
-.subckt startup VIN33 VIN18 VSS ENL RSEL RSELB VBG KICK IBSU BOK BOKB
+.subckt startup VIN33 VIN18 VSS ENL RSEL RSELB VBG KICK IBSU BOK BOKB SELOK
 
 * Core current sense
 * IBSU into 1.4 MOhm of rppd gives a PTAT voltage near 1.45 VBG at 27 C and 1.13 VBG at -40 C
@@ -100,6 +100,17 @@ XNN4 nn3 railok nn4 VSS sg13_hv_nmos w=2u l=1u ng=1
 * integrator reset level need that long to settle once the core current is in range.
 XNDL nn4 nb VSS VSS sg13_hv_nmos w=1u l=8u ng=1
 XCDL nandb VSS cap_cmim w=56u l=56u
+
+* Selector enable: SELOK = AND(curok, v33ok)
+* The VMAX18 selector in rail_driver may act only once its comparator has bias and headroom.
+* Neither the rail term nor the enable enters, so the selector keeps working while VIN18 collapses.
+* minimum gates on VIN33
+XPS1 selb curok VIN33 VIN33 sg13_hv_pmos w=1u l=1u ng=1
+XPS2 selb v33ok VIN33 VIN33 sg13_hv_pmos w=1u l=1u ng=1
+XNS1 selb curok ns1 VSS sg13_hv_nmos w=1u l=1u ng=1
+XNS2 ns1 v33ok VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XPS3 SELOK selb VIN33 VIN33 sg13_hv_pmos w=1u l=1u ng=1
+XNS3 SELOK selb VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * Output buffers
 XPI7 BOK nandb VIN33 VIN33 sg13_hv_pmos w=2u l=1u ng=1

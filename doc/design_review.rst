@@ -159,16 +159,21 @@ fault found there with its fix and the row, bench or run that now covers it.
        on the drain side, so its source node no longer floats.
      - Open. The whole regulator's .op still fails through gmin and source
        stepping, so the small-signal benches still power the regulator up
-       first. This stands in signoff/pending.
+       first. Gmin stepping stalls where bias-ok enables the loop, and with
+       the enables half on the loop has more than one DC state (see the
+       failure note on the operating point). This stands in signoff/pending.
    * - R11
      - With VIN18 up before VIN33, both selector gates sat at 0 V and joined
        VIN18 to OUT.
      - medium
-     - The selector is off while VIN33 is absent.
+     - The selector is off while VIN33 is absent, and held off by SELOK from
+       startup until its comparator has bias and headroom. The GATE18
+       follower in error_amp is drained from VHIGH, so its body diode no
+       longer clamps GATE18 while VIN33 is absent.
      - Bench rail_order with VIN18 first and VIN33 ramping 1 ms later, row
-       rail_order on the peak current between VIN18 and OUT. The row is not
-       met yet: with VIN33 at 0 V the body diode of the 1.8 V follower in
-       error_amp clamps GATE18 near 0.56 V, and the 1.8 V array conducts.
+       rail_order on the peak current between VIN18 and OUT, at most 10 uA.
+       Single-corner runs gave 8.4 uA at tt, 6.3 uA at ss_cold and 3.9 uA at
+       ff_hot (was 11.7 mA at tt).
    * - R12
      - A noise or supply-rejection run from a dead or held operating point
        read a few uVrms and a high rejection, and both rows passed.
@@ -216,8 +221,11 @@ fault found there with its fix and the row, bench or run that now covers it.
      - medium
      - The fixture uses the real bandgap, and the long nets between blocks
        carry estimated wire loads.
-     - The loop block bench. The resistor stand-in for the selector and the
-       wire loads on the other nets are still open in signoff/pending.
+     - The loop block bench. The top cell carries estimated wire loads on
+       the level-shifter outputs, the follower enables, bias-ok, the selector
+       enable, both bias currents, VMAX18 and VHIGH. The resistor stand-in
+       for the selector in the amplifier fixture is still open in
+       signoff/pending.
    * - R18
      - The PMOS bias-line filter of the amplifier sat near 500 Hz, and some
        size comments of the bandgap disagreed with the devices.

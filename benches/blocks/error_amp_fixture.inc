@@ -64,7 +64,8 @@ Rg18off gate18 vmax18 {en18 > 0.5 ? 1e12 : 100k}
 * Amplifier and pass arrays
 * Zero-volt meter at the reference pin, the input of the noise runs
 Vnin vref vrefamp dc 0 ac 0
-Xamp vrefamp fb gate33 gate18 en33 en33b en18 en18b s2 s2b s3 s3b ibamp vin33 vin18 0 error_amp
+* VHIGH, the drain of the GATE18 follower, is VIN33 here, as in rail_driver while VIN33 is present
+Xamp vrefamp fb gate33 gate18 en33 en33b en18 en18b s2 s2b s3 s3b ibamp vin33 vin18 vin33 0 error_amp
 Xp33 out gate33 vin33 vin33 pass_array_33
 Xp18 out gate18 vin18 vmax18 pass_array_18
 

@@ -10,6 +10,8 @@ V18 VIN18 0 dc {vin18}
 IBD VIN33 IBDRV dc 1u
 VBOK BOK 0 dc {vdd}
 VBOKB BOKB 0 dc 0
+* selector enable from startup, high while the core and VIN33 are up
+VSELOK SELOK 0 dc {vdd}
 
 * Switch RAIL_SEL to the 1.8 V rail at 20 us through a driver-like source impedance
 VRS RSD 0 pwl(0 0 20u 0 20.01u {vdd})
@@ -17,7 +19,7 @@ VRSB RSBD 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 RRS RSD RSEL 1k
 RRSB RSBD RSELB 1k
 
-XDRV RSEL RSELB BOK BOKB OUT GATE33 GATE18 VMAX18 EN33 EN33B EN18 EN18B IBDRV VIN33 VIN18 0 rail_driver
+XDRV RSEL RSELB BOK BOKB SELOK OUT GATE33 GATE18 VMAX18 VHIGH EN33 EN33B EN18 EN18B IBDRV VIN33 VIN18 0 rail_driver
 XP33 OUT GATE33 VIN33 VIN33 pass_array_33
 XP18 OUT GATE18 VIN18 VMAX18 pass_array_18
 

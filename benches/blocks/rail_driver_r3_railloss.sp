@@ -11,12 +11,14 @@ V18 VIN18 0 pwl(0 {vin18} 20u {vin18} 30u 0)
 IBD VIN33 IBDRV dc 1u
 VBOK BOK 0 dc {vdd}
 VBOKB BOKB 0 dc 0
+* selector enable from startup, high while the core and VIN33 are up
+VSELOK SELOK 0 dc {vdd}
 VRS RSD 0 dc {vdd}
 VRSB RSBD 0 dc 0
 RRS RSD RSEL 1k
 RRSB RSBD RSELB 1k
 
-XDRV RSEL RSELB BOK BOKB OUT GATE33 GATE18 VMAX18 EN33 EN33B EN18 EN18B IBDRV VIN33 VIN18 0 rail_driver
+XDRV RSEL RSELB BOK BOKB SELOK OUT GATE33 GATE18 VMAX18 VHIGH EN33 EN33B EN18 EN18B IBDRV VIN33 VIN18 0 rail_driver
 XP33 OUT GATE33 VIN33 VIN33 pass_array_33
 XP18 OUT GATE18 VIN18 VMAX18 pass_array_18
 

@@ -5,6 +5,8 @@ rail_driver comparator threshold
 VSUP VIN33 0 dc {vdd}
 VBOK BOK 0 dc {vdd}
 VBOKB BOKB 0 dc 0
+* selector enable from startup, high while the core and VIN33 are up
+VSELOK SELOK 0 dc {vdd}
 VRSEL RSEL 0 dc {vdd}
 VRSELB RSELB 0 dc 0
 
@@ -19,10 +21,10 @@ VO3 OUT3 0 pwl(0 1.63 200u 2.13 400u 1.63)
 VO4 OUT4 0 pwl(0 0 200u 1.5 400u 0)
 
 * One driver per VIN18 level, gates loaded like the arrays
-XD1 RSEL RSELB BOK BOKB OUT1 G33_1 G18_1 VM1 E33_1 E33B_1 E18_1 E18B_1 IB1 VIN33 VIN18_1 0 rail_driver
-XD2 RSEL RSELB BOK BOKB OUT2 G33_2 G18_2 VM2 E33_2 E33B_2 E18_2 E18B_2 IB2 VIN33 VIN18_2 0 rail_driver
-XD3 RSEL RSELB BOK BOKB OUT3 G33_3 G18_3 VM3 E33_3 E33B_3 E18_3 E18B_3 IB3 VIN33 VIN18_3 0 rail_driver
-XD4 RSEL RSELB BOK BOKB OUT4 G33_4 G18_4 VM4 E33_4 E33B_4 E18_4 E18B_4 IB4 VIN33 VIN18_4 0 rail_driver
+XD1 RSEL RSELB BOK BOKB SELOK OUT1 G33_1 G18_1 VM1 VH1 E33_1 E33B_1 E18_1 E18B_1 IB1 VIN33 VIN18_1 0 rail_driver
+XD2 RSEL RSELB BOK BOKB SELOK OUT2 G33_2 G18_2 VM2 VH2 E33_2 E33B_2 E18_2 E18B_2 IB2 VIN33 VIN18_2 0 rail_driver
+XD3 RSEL RSELB BOK BOKB SELOK OUT3 G33_3 G18_3 VM3 VH3 E33_3 E33B_3 E18_3 E18B_3 IB3 VIN33 VIN18_3 0 rail_driver
+XD4 RSEL RSELB BOK BOKB SELOK OUT4 G33_4 G18_4 VM4 VH4 E33_4 E33B_4 E18_4 E18B_4 IB4 VIN33 VIN18_4 0 rail_driver
 IB1 VIN33 IB1 dc 1u
 IB2 VIN33 IB2 dc 1u
 IB3 VIN33 IB3 dc 1u

@@ -22,7 +22,7 @@ RT3B vin t3b 10k
 VT4B t4b 0 0
 
 XBG vin 0 t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b bokb kick vbg vref ibamp ibdrv ibsu bandgap
-XSU vin_su vin18 0 enl rsel rselb vbg kick ibsu bok bokb startup
+XSU vin_su vin18 0 enl rsel rselb vbg kick ibsu bok bokb selok startup
 
 * Receiving diodes and gate loads on BOK
 XLA ibamp ibamp 0 0 sg13_hv_nmos w=10u l=2u

@@ -46,3 +46,54 @@ Nodesets from a power-up state helped only in large and fragile sets: all 742
 node voltages converged at once, a set of 138 converged, and a larger set of
 159 that contained it did not. A short list of nodesets is therefore no fix,
 and the benches keep the two passes until the circuit converges by itself.
+
+Diagnosis, second round. Plain .op runs of the whole top cell at tt, ss_cold
+and ff_hot, on both rails, at codes 0, 2, 7 and 15 (24 runs, 10 mA load) all
+failed, and ngspice's own progress messages (`set ngdebug`) show where:
+
+- The first Newton iterations from zero end in NaN node voltages, so the plain
+  solve never starts from a usable point.
+- Dynamic gmin stepping follows the solution from a gmin of 1e-3 down to about
+  4.5e-7 S and stalls there; the step shrinks to a few parts in 1e5 and fails.
+  True gmin stepping fails at its first step, since it acts only through the
+  built-in device models and not through the compiled MOS and resistor models.
+  Source stepping stalls at 0.21 % of the supplies, where every device is off
+  and the matrix is close to singular.
+- To see the stall, every net of a scratch copy of the cells got a
+  conductance g to ground from a swept control voltage, and a DC sweep of g
+  followed the gmin path by hand. Between g = 4.68e-7 and 4.64e-7 S the
+  start-up comparators' buffers (v33b, v18b) and curok move faster at each step,
+  and bias-ok then jumps from 0 to VIN33, which enables the 3.3 V path. The
+  stall is therefore where bias-ok enables the loop.
+- Forcing EN33 from ideal sources (on or off) made the tt point converge, but
+  not the other 23 runs (4 of 24 with EN33 forced on). A DC sweep of a forced
+  EN33 from 0 to VIN33 found states with OUT at 0, 0.5 V and 1.2 V as EN33
+  passed 2.7 to 2.9 V, and the up and down sweeps differ. With the enable
+  switches half on, the loop has more than one DC state, so the homotopy path
+  folds where the enable crosses its threshold.
+- Some DC sweep points were accepted with node voltages that break KCL (a NAND
+  output at VIN33 with every input high and 0.1 uA through its pull-down,
+  against 12 pA in the pull-ups), so a single converged point is not proof of a
+  state either.
+- Tried without effect on the 24 runs: ideal resistors in place of the rppd
+  units of fb_string, the integrator held open, the start-up and rail-change
+  hysteresis removed, bias-ok taken out of the EN33 gate, a 1e12 Ohm shunt on
+  every node, a looser reltol, more iterations, more gmin steps, and nodesets
+  on the 62 logic nodes whose states follow from the pins (3 of 12 runs on the
+  3.3 V rail converged with them).
+
+- After the selector enable of R11 went in, the stall sits at a gmin of
+  7.8e-7. Moving error_amp's enable switches to the drain side of the current
+  sources they gate, or bypassing the bias-line filters for good, left it at
+  exactly that value, while holding error_amp's 3.3 V path enabled from
+  ideal sources moved it to 8.7e-9, where the off pull of GATE33 in
+  rail_driver lets go. Each stall is where an enable closes the loop; when
+  bias-ok flips is set by the start-up cell, which is why changes inside
+  error_amp do not move it.
+
+Next. The loop needs one DC state for every level of its enables, so that the
+gmin path cannot fold where bias-ok turns the 3.3 or 1.8 V path on. The first
+candidates are the enable switches that act on high-impedance bias lines in
+error_amp (XSC33B, XSR33B, XSX33, XSM33B, XSF33B and their 1.8 V twins), which
+with a half-on gate fight the amplifier instead of handing over from one state
+to the other.
