@@ -143,8 +143,8 @@ fault found there with its fix and the row, bench or run that now covers it.
        and S3 segments raise the upper codes.
      - Row phase_margin at all 32 conditions of every corner, with rows
        load_step and psrr_10k. The loop block bench runs at the worst point
-       fed from the real bandgap. In the CI run of b4a3f5f every run that gave
-       a figure met 45 degrees (worst 45.4 at ss_cold), and 13 of the 96 runs
+       fed from the real bandgap. In the CI run of de82e69 every run that gave
+       a figure met 45 degrees (worst 45.2 at ss_cold), and 16 of the 96 runs
        gave none, so the row stays in signoff/pending.
    * - R10
      - The whole regulator had no DC operating point of its own. rail_driver
@@ -172,8 +172,8 @@ fault found there with its fix and the row, bench or run that now covers it.
        longer clamps GATE18 while VIN33 is absent.
      - Bench rail_order with VIN18 first and VIN33 ramping 1 ms later, row
        rail_order on the peak current between VIN18 and OUT, at most 10 uA.
-       Single-corner runs gave 8.4 uA at tt, 6.3 uA at ss_cold and 3.9 uA at
-       ff_hot (was 11.7 mA at tt).
+       The CI run of de82e69 met it: 3.07 uA at tt, 2.71 uA at ss_cold and
+       1.55 uA at ff_hot (11.7 mA at tt in the CI run of b4a3f5f).
    * - R12
      - A noise or supply-rejection run from a dead or held operating point
        read a few uVrms and a high rejection, and both rows passed.

@@ -41,3 +41,9 @@ block level, and the change has not yet been shown to remove the stops in the
 whole regulator. A power-up before the loop-gain analysis at tt, on the
 3.3 V rail at 2.5 V, 0.1 mA, 2.2 uF and 0.1 Ohm, still stopped in a signoff
 sim run after the change.
+
+The slow-rail power-up at tt (0.47 uF, 1.8 V rail, top code, VIN18 ramping
+over 10 ms) stopped twice in single-corner `signoff sim` runs both before the
+selector enable of R11 went in (at 0.85 ms, naming the bandgap's Q3) and after
+it (at 7.95 ms, naming Q3 and then Q1), and passed on the third attempt with
+first-order gear each time, so the selector enable did not add this stop.

@@ -48,7 +48,9 @@ holds VMAX18 at the higher of VIN18 and OUT until then. With `signoff sim
 signoff/polaris_ldo.toml rail_order --corner C` the peak current into OUT was
 8.4 uA at tt, 6.3 uA at ss_cold and 3.9 uA at ff_hot, within the 10 uA of row
 rail_order; most of it is the output capacitor's current from the switching
-edges, and OUT stayed within 31 uV of 0 V.
+edges, and OUT stayed within 31 uV of 0 V. Those runs were made before the
+wire loads of R17 went in. In the CI run of de82e69, with them, the row read
+3.07 uA at tt, 2.71 uA at ss_cold and 1.55 uA at ff_hot.
 
 Second path. In error_amp, a path from VIN18 through the body of the replica
 XMR18 and the drain of XMQ18 into VIN33 draws 432 uA from VIN18 while VIN33 is

@@ -57,42 +57,48 @@ fast gain at the upper codes where the feedback factor is small.
 | TRIM[4:0] | DVDD inputs | | Reference trim, 16 is nominal, about 0.28 % a step |
 
 The selected rail counts as present above 2.6 V (VIN33) and 1.45 V (VIN18).
-Below that both arrays are off and the soft-start waits.
+Below that both arrays are off and the soft-start waits. VIN18 may come up
+before VIN33: until VIN33 is up and the reference runs, both arrays and the
+VMAX18 selector stay off, and no current flows from VIN18 into OUT (row
+rail_order).
 
 ## Results
 
 The figures below come from the schematic, in the CI run (`.ci/run` on a clean
-clone) of commit b4a3f5f on 2026-12-23, which ended in SIGNOFF OPEN after
-53 minutes on 8 cores. They are the worst over the row's conditions at each
-corner. A dash is a corner where a run gave no figure, and such rows stand in
-`signoff/pending` with the reason.
+clone) of commit de82e69 on 2026-12-24, which ended in SIGNOFF OPEN after
+56 minutes on 8 cores, with 14 of the 28 items of the specification passed.
+They are the worst over the row's conditions at each corner. A dash is a
+corner where a run gave no figure, and such rows stand in `signoff/pending`
+with the reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, VOUT error at 1.2 V, 10 mA | at most 1.5 % | 0.146 % | | |
+| function_typical, VOUT error at 1.2 V, 10 mA | at most 1.5 % | 0.147 % | | |
 | noise, 10 Hz to 100 kHz at 1.2 V, 10 mA | at most 60 uVrms | 36.9 | 32.6 | 40.9 |
 | psrr_10k from the active rail | at least 40 dB | 52.3 | 53.6 | 47.9 |
 | psrr_1meg (stretch) | at least 30 dB | 37.7 | 37.0 | 38.6 |
-| dropout, error at 250 mV headroom | at most 1 % | 0.146 | 0.072 | 0.201 |
-| load_step at 1.2 V | at most 30 mV | 21.5 | 19.7 | 24.7 |
-| load_step_top at 2.5 V and 1.3 V | at most 30 mV | 20.8 | 19.2 | 24.1 |
-| phase_margin, worst of the runs that gave a figure | at least 45 degrees | 48.5 (-) | 45.4 (-) | 54.3 (-) |
+| dropout, error at 250 mV headroom | at most 1 % | 0.146 | 0.073 | 0.204 |
+| load_step at 1.2 V | at most 30 mV | 22.1 | 20.5 | 25.2 |
+| load_step_top at 2.5 V and 1.3 V | at most 30 mV | 21.4 | 20.0 | 24.7 |
+| phase_margin, worst of the runs that gave a figure | at least 45 degrees | 50.0 (-) | 45.2 (-) | 55.1 (-) |
 | startup_settle | at most 2 ms | 0.83 | 1.23 | 0.52 |
-| startup_overshoot | at most 2 % | 0.12 | 0.01 | 0.41 |
-| startup_slow_rail | at most 2 % | 0.08 | 0.00 | 0.34 |
-| reverse_rail_change, peak into VIN18 | at most 10 uA | 4.51 | 6.56 | - |
-| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.32 | 1.15 | 1.30 |
-| rail_order, peak from VIN18 into OUT with VIN33 absent | at most 10 uA | 11700 | 33300 | 63000 |
+| startup_overshoot | at most 2 % | 0.14 | 0.02 | 0.44 |
+| startup_slow_rail | at most 2 % | 0.10 | 0.00 | 0.37 |
+| reverse_rail_change, peak into VIN18 | at most 10 uA | 4.14 | - | 6.05 |
+| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.31 | 1.15 | 1.29 |
+| rail_order, peak from VIN18 into OUT with VIN33 absent | at most 10 uA | 3.07 | 2.71 | 1.55 |
 | vout_noise and vout_psrr, VOUT error at the operating point | at most 1 % | 0.15 | 0.35 | 0.22 |
-| quiescent, no load | at most 150 uA | 87.9 | | |
+| quiescent, no load | at most 150 uA | 87.6 | | |
 
-Row phase_margin gave no figure in 13 of its 96 runs, 7 at tt, 4 at ss_cold
-and 2 at ff_hot, because the power-up before the analysis stopped. Row
-vout_stability has the same gaps. Row rail_order misses its limit, because the
-body diode of the 1.8 V follower clamps GATE18 while VIN33 is absent. Rows
-accuracy and function_trimmed are not measured, because the accuracy bench
-reads VOUT from an operating point that does not converge by itself yet. The
-run writes the whole table to `build/signoff/polaris_ldo/spec/table.md`.
+Row phase_margin gave no figure in 16 of its 96 runs, 8 at tt, 4 at ss_cold
+and 4 at ff_hot, all at the top code and 15 of them at 2.5 V on the 3.3 V
+rail, because the power-up before the analysis stopped. Row vout_stability has
+the same gaps. Row reverse_rail_change gave no figure at ss_cold: its
+transient stopped twice, and the third attempt had not finished when the
+command reached its 30-minute limit. Rows accuracy and function_trimmed are
+not measured, because the accuracy bench reads VOUT from an operating point
+that does not converge by itself yet. The run writes the whole table to
+`build/signoff/polaris_ldo/spec/table.md`.
 
 The whole regulator does not yet find its DC operating point by itself. The
 noise, supply-rejection and loop-gain benches therefore power the regulator
@@ -100,12 +106,13 @@ up in a transient and start their operating point from its end state
 (`benches/powered_up.py`). Long transients of the whole regulator stop at
 switching events with "timestep too small" in the kit's npn13G2 model, and the
 benches run such a transient again with a finer step cap and then with
-first-order gear, and say so in the run's log.
+first-order gear, and say so in the run's log. What was found about the
+operating point so far is in the failure note on it in `doc/failures/`.
 
 The slowest benches of that run, in core-minutes summed over their runs from
-the times of their run folders, were stability (112), reverse (83, with one
-run of 30 minutes on its last attempt), startup (71) and loadstep (26). The
-whole run took about 340 core-minutes.
+the times of their run folders, were stability (133), reverse (76, with one
+run stopped by the 30-minute limit), startup (43) and loadstep (31). The
+whole run took about 326 core-minutes.
 
 ## Set-up and use
 
