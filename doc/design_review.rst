@@ -159,8 +159,9 @@ fault found there with its fix and the row, bench or run that now covers it.
        on the drain side, so its source node no longer floats.
      - Open. The whole regulator's .op still fails through gmin and source
        stepping, so the small-signal benches still power the regulator up
-       first. Gmin stepping stalls where bias-ok enables the loop, and with
-       the enables half on the loop has more than one DC state (see the
+       first. Gmin stepping stalls at each part with two states or a switched
+       loop: the start-up kick, the hysteresis of the three comparators, the
+       selector latch, the release of VREF and the follower enables (see the
        failure note on the operating point). This stands in signoff/pending.
    * - R11
      - With VIN18 up before VIN33, both selector gates sat at 0 V and joined

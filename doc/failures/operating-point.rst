@@ -91,9 +91,32 @@ failed, and ngspice's own progress messages (`set ngdebug`) show where:
   bias-ok flips is set by the start-up cell, which is why changes inside
   error_amp do not move it.
 
-Next. The loop needs one DC state for every level of its enables, so that the
-gmin path cannot fold where bias-ok turns the 3.3 or 1.8 V path on. The first
-candidates are the enable switches that act on high-impedance bias lines in
-error_amp (XSC33B, XSR33B, XSX33, XSM33B, XSF33B and their 1.8 V twins), which
-with a half-on gate fight the amplifier instead of handing over from one state
-to the other.
+- A third round took the folds out one by one in a scratch copy, with the
+  same 24 runs and ngspice's progress messages. With every follower enable
+  driven from ideal sources for the selected rail, 3 of 24 converged. Taking
+  out, in turn, the release of VREF by bias-ok, the hysteresis of the start-up
+  cell's VIN33 and VIN18 comparators, the hysteresis of rail_driver's OUT
+  comparator, the cross-coupling of the VMAX18 selector's NANDs and the
+  turn-off of the start-up kick each let further runs through: tt at code 0
+  on the 3.3 V rail once the start-up hysteresis went, ff_hot at code 15 once
+  the OUT comparator's hysteresis went, tt on the 1.8 V rail once the
+  selector latch went, and ss_cold on both rails once the kick stayed on. tt
+  at code 7 on the 3.3 V rail, where OUT (1.7 V) sits on the comparator's
+  threshold of VIN18 - 0.1 V, still stalled near a gmin of 3e-11. These
+  copies only map the folds; several of them change what the circuit does.
+
+So the gmin path of ngspice crosses a fold at every part of the regulator
+with two states or a switched loop: the start-up kick, the hysteresis of the
+three comparators, the selector latch, the release of VREF, and the enables
+that close the loop. Each of these is where the solution must jump, and
+ngspice's stepping cannot jump.
+
+Next. Each of these parts needs a single DC state for every input level, or
+the operating point stays out of ngspice's reach. Candidates for the next
+round: a start-up kick that tapers off with the core current instead of being
+cut by a comparator; comparators without DC hysteresis, with the chatter
+margin taken by a filter or a delay instead; a selector driven by gates whose
+state follows the comparator alone; and follower enables and a VREF release
+that hand over continuously. Moving error_amp's enable switches to the drain
+side of the sources they gate was tried in this round and did not move the
+stall, so the enables' effect on the loop, not the bias lines, is what folds.
