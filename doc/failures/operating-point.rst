@@ -102,7 +102,10 @@ failed, and ngspice's own progress messages (`set ngdebug`) show where:
   the OUT comparator's hysteresis went, tt on the 1.8 V rail once the
   selector latch went, and ss_cold on both rails once the kick stayed on. tt
   at code 7 on the 3.3 V rail, where OUT (1.7 V) sits on the comparator's
-  threshold of VIN18 - 0.1 V, still stalled near a gmin of 3e-11. These
+  threshold of VIN18 - 0.1 V, still stalled near a gmin of 3e-11. With all
+  of these parts forced or taken out at once (the kick left on), 15 of the 24
+  runs converged and the others, all at tt or on the 1.8 V rail at code 0,
+  stalled near a gmin of 3e-11, so at least one more such part remains. These
   copies only map the folds; several of them change what the circuit does.
 
 So the gmin path of ngspice crosses a fold at every part of the regulator
