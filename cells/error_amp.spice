@@ -1,5 +1,5 @@
 * Error amplifier with gate followers
-.subckt error_amp VREF FB GATE33 GATE18 EN33 EN33B EN18 EN18B S2 S2B S3 S3B IBAMP VIN33 VIN18 VHIGH VSS
+.subckt error_amp VREF FB GATE33 GATE18 EN33 EN33B EN18 EN18B BOKB S2 S2B S3 S3B IBAMP VIN33 VIN18 VHIGH VSS
 
 * Bias input and filtered NMOS line
 * 5 uA at the sink density, L=24u for matching with the fold sinks
@@ -85,19 +85,20 @@ XCY y VSS cap_cmim w=200u l=200u
 * 1 uA into a copy of the integrator device
 XMB7 yreset pb VIN33 VIN33 sg13_hv_pmos w=20u l=2u ng=1
 XMB8 yreset yreset VSS VSS sg13_hv_nmos w=10u l=4u ng=1
-* Ten more copies of the pair while both paths are off
+* Ten more copies of the pair while bias-ok is low
 * The 1 uA level alone needs some 40 us to charge CY after the bias comes up, which is after bok
 * at a fast ramp. The integrator then starts from 0 V, below its working range, and settles late.
 XMB7H yh1 pb VIN33 VIN33 sg13_hv_pmos w=200u l=2u ng=10
-* Switches on the drain side, so the source copy stays at VIN33 and its drain has a DC path
-XSH1 yh2 EN33 yh1 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
-XSH2 yreset EN18 yh2 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
+* Switch on the drain side, so the source copy stays at VIN33 and its drain has a DC path
+XSH yreset BOKB yh1 VSS sg13_hv_nmos w=2u l=0.5u ng=1
 XMB8H yreset yreset VSS VSS sg13_hv_nmos w=100u l=4u ng=10
 
-* Hold the integrator while both paths are off
-* Series pair needs both paths off, 4 um so CY follows the reset level within a microsecond
-XSY1 y EN33B ym VSS sg13_hv_nmos w=4u l=0.5u ng=1
-XSY2 ym EN18B yreset VSS sg13_hv_nmos w=4u l=0.5u ng=1
+* Hold the integrator while bias-ok is low
+* 4 um so CY follows the reset level within a microsecond. The integrator keeps its level through
+* the gap of a rail change, when both paths are off but bias-ok is high. Held whenever both paths
+* were off, it was pulled towards the reset level in that gap, and VOUT sagged by 24 mV at ss_cold
+* and took some 400 us to recover after a change to the 3.3 V rail.
+XSY y BOKB yreset VSS sg13_hv_nmos w=4u l=0.5u ng=1
 
 * Enables of the 3.3 V path
 * Minimum size switches on bias gates
@@ -138,8 +139,6 @@ XSM18A pmir EN18B mg18 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
 XSM18B mg18 EN18 VIN33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
 XSQ18A pb EN18B qg18 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
 XSQ18B qg18 EN18 VIN33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
-XSS18A nw EN18 sg18 VSS sg13_hv_nmos w=1u l=0.5u ng=1
-XSS18B sg18 EN18B VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 * Parks the replica node on VIN18 so the follower is off and no body diode conducts
 XSX18 q18 EN18B VIN18 VSS sg13_hv_nmos w=2u l=0.5u ng=1
 
@@ -154,6 +153,10 @@ XR18 q18 x18 VSS rppd w=0.5u l=96u b=11
 * Drain on VHIGH, the higher of VIN33 and VMAX18 from rail_driver. On VIN33 the body diode to the
 * drain held GATE18 near 0.56 V while VIN33 was absent, and the 1.8 V array drove OUT from VIN18.
 XMF18 VHIGH x18 GATE18 GATE18 sg13_hv_nmos w=25u l=0.5u ng=5
-* 10 uA follower sink
-XMF18S GATE18 sg18 VSS VSS sg13_hv_nmos w=200u l=2u ng=20
+* 30 uA follower sink, so the gate slews down from its off level at VHIGH within about 1 us of
+* the enable at ss_cold. At 10 uA the gap in a change to the 1.8 V rail dipped VOUT by 34 mV.
+* Its gate stays on the bias line and a switch on the drain side enables it. A switch on its gate
+* had to charge 6 pF from the 2 uA line and held the sink off for about 1 us after the enable.
+XSS18 GATE18 EN18 sd18 VSS sg13_hv_nmos w=20u l=0.5u ng=2
+XMF18S sd18 nw VSS VSS sg13_hv_nmos w=600u l=2u ng=60
 .ends error_amp

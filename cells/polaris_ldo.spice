@@ -21,7 +21,7 @@ XSU VIN33 VIN18 VSS ENL RSEL RSELB VBG KICK IBSU BOK BOKB SELOK startup
 
 * feedback and amplifier
 XFB SENSE FB S0 S0B S1 S1B S2 S2B S3 S3B VSS fb_string
-XEA VREF FB GATE33 GATE18 EN33 EN33B EN18 EN18B S2 S2B S3 S3B IBAMP VIN33 VIN18 VHIGH VSS error_amp
+XEA VREF FB GATE33 GATE18 EN33 EN33B EN18 EN18B BOKB S2 S2B S3 S3B IBAMP VIN33 VIN18 VHIGH VSS error_amp
 
 * rail selection and pass arrays
 XRD RSEL RSELB BOK BOKB SELOK OUT GATE33 GATE18 VMAX18 VHIGH EN33 EN33B EN18 EN18B IBDRV VIN33 VIN18 VSS rail_driver

@@ -238,6 +238,13 @@ fault found there with its fix and the row, bench or run that now covers it.
      - At tt, 1.2 V, 10 mA, 1 uF, a change of RAIL_SEL from 1 to 0 dipped
        18.6 mV and then overshot by 83 mV.
      - medium
-     - The hand-over between the arrays is to be mended.
-     - Not built yet. The bench in both directions and its row stand in
-       signoff/pending.
+     - The GATE18 follower sinks 30 uA through a drain-side enable switch, so
+       the 1.8 V array's gate leaves its off level at once, and the
+       integrator is held only while bias-ok is low, so it keeps its level
+       through the gap of a rail change (see the failure note on the rail
+       change).
+     - Bench rail_change in both directions at 1.2 V and 10 mA, row
+       rail_change on the peak deviation of VOUT, at most 30 mV at every
+       corner. Single-bench runs at tt, ss_cold and ff_hot gave at most
+       13.4 mV (ss_cold, change to the 3.3 V rail), against 34.2 mV before
+       the fix.

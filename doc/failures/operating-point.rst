@@ -123,3 +123,34 @@ state follows the comparator alone; and follower enables and a VREF release
 that hand over continuously. Moving error_amp's enable switches to the drain
 side of the sources they gate was tried in this round and did not move the
 stall, so the enables' effect on the loop, not the bias lines, is what folds.
+
+Fourth round. Runs of a plain .op of scratch copies of the cells, with
+ngspice's progress messages, at the same 24 conditions:
+
+- With every supply and pin source scaled to 1 % or 5 % of its value, where
+  every device is off and no part can have two states, the plain .op still
+  failed: dynamic gmin stepping reached its last step and the final solve
+  without the stepping conductance gave NaN, with singular-matrix warnings at
+  nodes of the feedback string and at a level-shifter output that drives only
+  switch gates. At 0.2 % it converged. With a 1e12 Ohm shunt on every node
+  (`.option rshunt`) the runs at 1 % and 5 % converged, and source stepping of
+  the whole regulator at tt went on to 1.3 % of the supplies (0.17 % without);
+  with 1e10 Ohm it reached 53 % and stalled there. So the last step of either
+  method also fails on nodes whose only DC paths at low bias are off devices,
+  whatever the folds; a shunt that large on every node is no fix, since the
+  bias-line filters carry picoamperes.
+- A copy with the hysteresis of the three comparators, the cross-coupling of
+  the selector NANDs and the gate-off terms of both follower enables taken out
+  converged at 0 of 24 conditions; with the start-up kick also held on, 0; with
+  the release of VREF by bias-ok taken out instead, 1; with all of those and
+  the four enables driven from ideal sources, 8. Ideal enables on the first
+  copy alone gave 4.
+- More Newton iterations per step (itl1 and itl2 at 1000) gave 1 of 24, and
+  the KLU solver 0 of 3.
+- A DC sweep that falls back to a transient operating point takes the sources'
+  values at time 0, which in the board harness are 0 V, so the sweep points
+  after such a fall-back start from a dead circuit. Some DC-sweep states of
+  earlier rounds came from that, not from the circuit.
+
+This is the fourth recorded attempt. The operating point stays open in
+signoff/pending.
