@@ -143,8 +143,8 @@ fault found there with its fix and the row, bench or run that now covers it.
        and S3 segments raise the upper codes.
      - Row phase_margin at all 32 conditions of every corner, with rows
        load_step and psrr_10k. The loop block bench runs at the worst point
-       fed from the real bandgap. In the CI run of de82e69 every run that gave
-       a figure met 45 degrees (worst 45.2 at ss_cold), and 16 of the 96 runs
+       fed from the real bandgap. In the CI run of 0780643 every run that gave
+       a figure met 45 degrees (worst 48.4 at ss_cold), and 17 of the 96 runs
        gave none, so the row stays in signoff/pending.
    * - R10
      - The whole regulator had no DC operating point of its own. rail_driver
@@ -245,6 +245,6 @@ fault found there with its fix and the row, bench or run that now covers it.
        change).
      - Bench rail_change in both directions at 1.2 V and 10 mA, row
        rail_change on the peak deviation of VOUT, at most 30 mV at every
-       corner. Single-bench runs at tt, ss_cold and ff_hot gave at most
-       13.4 mV (ss_cold, change to the 3.3 V rail), against 34.2 mV before
-       the fix.
+       corner. The CI run of 0780643 met it at every corner,
+       worst 13.4 mV at ss_cold (change to the 3.3 V rail), against 34.2 mV
+       in single-bench runs before the fix.

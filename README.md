@@ -65,37 +65,39 @@ rail_order).
 ## Results
 
 The figures below come from the schematic, in the CI run (`.ci/run` on a clean
-clone) of commit de82e69 on 2026-12-24, which ended in SIGNOFF OPEN after
-56 minutes on 8 cores, with 14 of the 28 items of the specification passed.
+clone) of commit 0780643 on 2026-12-24, which ended in SIGNOFF OPEN after
+59 minutes on 8 cores, with 15 of the 29 items of the specification passed.
 They are the worst over the row's conditions at each corner. A dash is a
 corner where a run gave no figure, and such rows stand in `signoff/pending`
 with the reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, VOUT error at 1.2 V, 10 mA | at most 1.5 % | 0.147 % | | |
+| function_typical, VOUT error at 1.2 V, 10 mA | at most 1.5 % | 0.144 % | | |
 | noise, 10 Hz to 100 kHz at 1.2 V, 10 mA | at most 60 uVrms | 36.9 | 32.6 | 40.9 |
-| psrr_10k from the active rail | at least 40 dB | 52.3 | 53.6 | 47.9 |
+| psrr_10k from the active rail | at least 40 dB | 52.3 | 53.2 | 47.9 |
 | psrr_1meg (stretch) | at least 30 dB | 37.7 | 37.0 | 38.6 |
 | dropout, error at 250 mV headroom | at most 1 % | 0.146 | 0.073 | 0.204 |
-| load_step at 1.2 V | at most 30 mV | 22.1 | 20.5 | 25.2 |
-| load_step_top at 2.5 V and 1.3 V | at most 30 mV | 21.4 | 20.0 | 24.7 |
-| phase_margin, worst of the runs that gave a figure | at least 45 degrees | 50.0 (-) | 45.2 (-) | 55.1 (-) |
+| load_step at 1.2 V | at most 30 mV | 22.2 | 20.6 | 25.3 |
+| load_step_top at 2.5 V and 1.3 V | at most 30 mV | 21.5 | 20.0 | 24.7 |
+| phase_margin, worst of the runs that gave a figure | at least 45 degrees | 52.7 (-) | 48.4 (-) | 54.3 (-) |
 | startup_settle | at most 2 ms | 0.83 | 1.23 | 0.52 |
 | startup_overshoot | at most 2 % | 0.14 | 0.02 | 0.44 |
-| startup_slow_rail | at most 2 % | 0.10 | 0.00 | 0.37 |
-| reverse_rail_change, peak into VIN18 | at most 10 uA | 4.14 | - | 6.05 |
-| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.31 | 1.15 | 1.29 |
-| rail_order, peak from VIN18 into OUT with VIN33 absent | at most 10 uA | 3.07 | 2.71 | 1.55 |
+| startup_slow_rail | at most 2 % | 0.11 | 0.00 | 0.43 |
+| reverse_rail_change, peak into VIN18 | at most 10 uA | 2.13 | - | 0.93 |
+| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.33 | 1.17 | 1.32 |
+| rail_change, peak deviation of VOUT at 1.2 V, 10 mA, both directions | at most 30 mV | 11.0 | 13.4 | 11.4 |
+| rail_order, peak from VIN18 into OUT with VIN33 absent | at most 10 uA | 3.12 | 2.74 | 1.57 |
 | vout_noise and vout_psrr, VOUT error at the operating point | at most 1 % | 0.15 | 0.35 | 0.22 |
-| quiescent, no load | at most 150 uA | 87.6 | | |
+| quiescent, no load | at most 150 uA | 95.9 | | |
 
-Row phase_margin gave no figure in 16 of its 96 runs, 8 at tt, 4 at ss_cold
-and 4 at ff_hot, all at the top code and 15 of them at 2.5 V on the 3.3 V
-rail, because the power-up before the analysis stopped. Row vout_stability has
-the same gaps. Row reverse_rail_change gave no figure at ss_cold: its
-transient stopped twice, and the third attempt had not finished when the
-command reached its 30-minute limit. Rows accuracy and function_trimmed are
+Row phase_margin gave no figure in 17 of its 96 runs, 8 at tt, 6 at ss_cold
+and 3 at ff_hot, 16 of them at the top code (14 at 2.5 V on the 3.3 V rail) and
+one at tt on the 1.8 V rail at code 0 and 0.1 mA, because the power-up before
+the analysis stopped. Row vout_stability has the same gaps and holds VOUT
+within 0.35 % in the other 79. Row reverse_rail_change gave no figure at
+ss_cold: its transient stopped twice, and the third attempt had not finished
+when the command reached its 30-minute limit. Rows accuracy and function_trimmed are
 not measured, because the accuracy bench reads VOUT from an operating point
 that does not converge by itself yet. The run writes the whole table to
 `build/signoff/polaris_ldo/spec/table.md`.
@@ -110,9 +112,11 @@ first-order gear, and say so in the run's log. What was found about the
 operating point so far is in the failure note on it in `doc/failures/`.
 
 The slowest benches of that run, in core-minutes summed over their runs from
-the times of their run folders, were stability (133), reverse (76, with one
-run stopped by the 30-minute limit), startup (43) and loadstep (31). The
-whole run took about 326 core-minutes.
+the times of their run folders, were stability (150), reverse (88, with one
+run stopped by the 30-minute limit), startup (82) and loadstep (29); the new
+rail_change bench took 8. The whole run took about 400 core-minutes by that
+measure, against 240. Two single-bench runs of the reverse bench shared the
+machine during part of that run, so these times are somewhat high.
 
 ## Set-up and use
 
