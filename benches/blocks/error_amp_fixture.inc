@@ -32,6 +32,7 @@ Rt1b t1b vin33 1k
 Rt2b t2b vin33 1k
 Rt3b t3b vin33 1k
 Rt4b t4b 0 1k
+* bias-ok high: BOKB low, so neither the reference nor the integrator is held
 Rhold bokb 0 1k
 
 * Loads of the driver and start-up bias lines
@@ -52,9 +53,6 @@ Ren33 en33s en33 1k
 Ren33b en33bs en33b 1k
 Ren18 en18s en18 1k
 Ren18b en18bs en18b 1k
-* bias-ok of the amplifier, low only while both paths are off, as at power-up
-Veabokb eabokbs 0 {en33 + en18 > 0.5 ? 0 : vdd}
-Reabokb eabokbs eabokb 1k
 Rs2 s2s s2 1k
 Rs2b s2bs s2b 1k
 Rs3 s3s s3 1k
@@ -68,7 +66,7 @@ Rg18off gate18 vmax18 {en18 > 0.5 ? 1e12 : 100k}
 * Zero-volt meter at the reference pin, the input of the noise runs
 Vnin vref vrefamp dc 0 ac 0
 * VHIGH, the drain of the GATE18 follower, is VIN33 here, as in rail_driver while VIN33 is present
-Xamp vrefamp fb gate33 gate18 en33 en33b en18 en18b eabokb s2 s2b s3 s3b ibamp vin33 vin18 vin33 0 error_amp
+Xamp vrefamp fb gate33 gate18 en33 en33b en18 en18b bokb s2 s2b s3 s3b ibamp vin33 vin18 vin33 0 error_amp
 Xp33 out gate33 vin33 vin33 pass_array_33
 Xp18 out gate18 vin18 vmax18 pass_array_18
 
