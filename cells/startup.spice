@@ -2,10 +2,20 @@
 .subckt startup VIN33 VIN18 VSS ENL RSEL RSELB VBG KICK IBSU BOK BOKB SELOK
 
 * Core current sense
-* IBSU into 1.4 MOhm of rppd gives a PTAT voltage near 1.45 VBG at 27 C and 1.13 VBG at -40 C
+* 1.87 MOhm puts the IBSU voltage at 1.34 VBG or more, least at trim word 0 and -40 C. At word 31 and
+* 85 C it reaches 2.7 V, and at VIN33 3.0 V the IBSU cascode clips it near 2.55 V. Keep it rppd like
+* the PTAT resistor, so the ratio holds over the resistor corners.
 XRS1 IBSU rs1 VSS rppd w=0.5u l=90u b=9
 XRS2 rs1 rs2 VSS rppd w=0.5u l=90u b=9
-XRS3 rs2 VSS VSS rppd w=0.5u l=90u b=9
+XRS3 rs2 rs3 VSS rppd w=0.5u l=90u b=9
+XRS4 rs3 rs4 VSS rppd w=0.5u l=90u b=9
+
+* Hysteresis of the current check
+* 117 kOhm adds 6 % to the sense voltage once curok is high, so the core current must fall about 7 %
+* below its trip point before the check clears
+XRS5 rs4 VSS VSS rppd w=0.5u l=22u b=9
+* shorts the hysteresis segment while curok is low, a few kOhm at full gate drive
+XNHS rs4 curb VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * Comparator bias, present before the core runs
 * 0.5u/200u with its gate at VSS gives about 0.25 uA at 3.3 V
