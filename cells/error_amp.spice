@@ -126,6 +126,11 @@ XR33A s33b x33 VSS rppd w=0.5u l=96u b=11
 * Segment shorts, large VSG at the top of the resistor
 XSS3 p33 S3 s33a VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
 XSS2 s33a S2 s33b VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
+* Bypass of the added segments
+* 5 pF puts the corner at 45 kHz at code 12 and 134 kHz at code 4, above the 10 kHz where the fast
+* gain sets the supply rejection. Past it the x33 node sees XR33A alone, so its pole stays near that
+* of code 0. Bottom plate on the low-impedance p33.
+XCS33 s33b p33 cap_cmim w=58u l=58u
 * Follower, gm of 0.2 mS puts the GATE33 pole near 7 MHz
 XMF33 VSS x33 GATE33 GATE33 sg13_hv_pmos w=50u l=0.5u ng=5
 * 10 uA follower source

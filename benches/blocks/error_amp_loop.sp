@@ -13,8 +13,10 @@ echo "error_amp_loop: operating point"
 op
 print v(out) v(fb) v(gate33) v(gate18) v(xamp.y) v(xamp.folda) v(xamp.foldb) v(xamp.x33) v(xamp.x18) v(xamp.p33) v(xamp.q18) v(xamp.tail)
 let iamp33 = -i(vvin33)
+let q18_headroom = v(vin33) - v(xamp.q18)
 echo "vout = $&v(out)"
 echo "ivin33 = $&iamp33"
+echo "q18_headroom_v = $&q18_headroom"
 
 echo "error_amp_loop: Tian probe, voltage injection"
 alter vprobe acmag=1
@@ -46,17 +48,22 @@ let aph = 180/pi*cph((ac1.v(gate33)+ac1.v(gate18))/ac1.v(fb))
 meas ac amp_phase_1hz find aph at=1
 meas ac amp_phase_100k find aph at=100k
 
-* Find the non-dominant poles at their -3 dB points
-let hx = abs((ac1.v(xamp.x33)+ac1.v(xamp.x18))/ac1.v(fb))
+* Find the amplifier output pole where its phase lags 45 degrees past the flat band
+* A -3 dB point misreads at the upper codes, where the bypass of the added gain-resistor segments
+* lowers the gain by up to 7 dB above 45 kHz.
+let hxc = (ac1.v(xamp.x33)+ac1.v(xamp.x18))/ac1.v(fb)
+let phx = 180/pi*cph(hxc)
+meas ac phx_ref find phx at=10k
+let phx_rel = phx - phx_ref
+meas ac x_pole_hz when phx_rel=-45 fall=1 from=10k
+
+* Find the gate and FB poles at their -3 dB points
 let hg = abs((ac1.v(gate33)+ac1.v(gate18))/(ac1.v(xamp.x33)+ac1.v(xamp.x18)))
 let hf = abs(ac1.v(fb)/ac1.v(sense))
-meas ac hx_ref find hx at=10k
 meas ac hg_ref find hg at=10k
 meas ac hf_ref find hf at=10k
-let hx_rel = hx/hx_ref
 let hg_rel = hg/hg_ref
 let hf_rel = hf/hf_ref
-meas ac x_pole_hz when hx_rel=0.7071 fall=last
 meas ac gate_pole_hz when hg_rel=0.7071 fall=1
 meas ac fb_pole_hz when hf_rel=0.7071 fall=1
 let x_ratio = x_pole_hz/f_cross

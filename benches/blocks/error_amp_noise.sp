@@ -69,8 +69,13 @@ let amp2 = amp2 + onoise_total_n.xamp.xmb7.nsg13_hv_pmos^2
 let bias2 = bias2 + onoise_total_n.xamp.xmb7.nsg13_hv_pmos^2
 let amp2 = amp2 + onoise_total_n.xamp.xmb8.nsg13_hv_nmos^2
 let bias2 = bias2 + onoise_total_n.xamp.xmb8.nsg13_hv_nmos^2
-let amp2 = amp2 + onoise_total_n.xamp.xsy1.nsg13_hv_nmos^2
-let amp2 = amp2 + onoise_total_n.xamp.xsy2.nsg13_hv_nmos^2
+let amp2 = amp2 + onoise_total_n.xamp.xmb7h.nsg13_hv_pmos^2
+let bias2 = bias2 + onoise_total_n.xamp.xmb7h.nsg13_hv_pmos^2
+let amp2 = amp2 + onoise_total_n.xamp.xsh.nsg13_hv_nmos^2
+let bias2 = bias2 + onoise_total_n.xamp.xsh.nsg13_hv_nmos^2
+let amp2 = amp2 + onoise_total_n.xamp.xmb8h.nsg13_hv_nmos^2
+let bias2 = bias2 + onoise_total_n.xamp.xmb8h.nsg13_hv_nmos^2
+let amp2 = amp2 + onoise_total_n.xamp.xsy.nsg13_hv_nmos^2
 let amp2 = amp2 + onoise_total_n.xamp.xsc33a.nsg13_hv_nmos^2
 let amp2 = amp2 + onoise_total_n.xamp.xsc33b.nsg13_hv_nmos^2
 let amp2 = amp2 + onoise_total_n.xamp.xsm33a.nsg13_hv_pmos^2
@@ -92,8 +97,7 @@ let amp2 = amp2 + onoise_total_n.xamp.xsm18a.nsg13_hv_pmos^2
 let amp2 = amp2 + onoise_total_n.xamp.xsm18b.nsg13_hv_pmos^2
 let amp2 = amp2 + onoise_total_n.xamp.xsq18a.nsg13_hv_pmos^2
 let amp2 = amp2 + onoise_total_n.xamp.xsq18b.nsg13_hv_pmos^2
-let amp2 = amp2 + onoise_total_n.xamp.xss18a.nsg13_hv_nmos^2
-let amp2 = amp2 + onoise_total_n.xamp.xss18b.nsg13_hv_nmos^2
+let amp2 = amp2 + onoise_total_n.xamp.xss18.nsg13_hv_nmos^2
 let amp2 = amp2 + onoise_total_n.xamp.xsx18.nsg13_hv_nmos^2
 let amp2 = amp2 + onoise_total_n.xamp.xmq18.nsg13_hv_pmos^2
 let amp2 = amp2 + onoise_total_n.xamp.xmr18.nsg13_hv_nmos^2
