@@ -19,12 +19,15 @@ let vout = v(out)
 let vout_err = 100*abs(vout - vset)/vset
 echo "vout = $&vout"
 echo "vout_err_pct = $&vout_err"
-noise v(out) VS33 dec 20 10 100k 1
-setplot noise2
-let vn = 1e6*onoise_total
-echo "vn_uvrms = $&vn"
 
-* bias path densities
+* noise at 0.47 uF
+alter COUT 0.47u
+noise v(out) VS33 dec 20 10 100k 1
+let vn = 1e6*onoise_total
+set vn_low = "$&vn"
+echo "vn_047_uvrms = $&vn"
+
+* bias path densities at 0.47 uF
 * The amplifier's bias lines with their filters and mirrors, the gate-level current sources, and
 * the IBAMP mirror of the bandgap. Each device's own integrated total is not used, because for
 * the kit's compiled models it does not add up to the onoise_total of the run.
@@ -43,5 +46,13 @@ wrdata noise_bias.txt onoise_spectrum onoise_n.xdut.xea.xmb0.nsg13_hv_nmos onois
 + onoise_n.xdut.xea.xsb4.nsg13_hv_pmos onoise_n.xdut.xea.xrf1.nr1 onoise_n.xdut.xea.xrf2.nr1
 + onoise_n.xdut.xea.xrb1.nr1 onoise_r.xdut.xea.xcf1.r1 onoise_r.xdut.xea.xcf2.r1 onoise_r.xdut.xea.xcb1.r1
 + onoise_n.xdut.xbg.xpam.nsg13_hv_pmos onoise_n.xdut.xbg.xcam.nsg13_hv_pmos
+
+* noise at 2.2 uF, and the higher of the two
+alter COUT 2.2u
+noise v(out) VS33 dec 20 10 100k 1
+let vn = 1e6*onoise_total
+echo "vn_220_uvrms = $&vn"
+let vn_worst = max(vn, $vn_low)
+echo "vn_uvrms = $&vn_worst"
 .endc
 .end

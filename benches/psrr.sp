@@ -19,10 +19,30 @@ let vout = v(out)
 let vout_err = 100*abs(vout - vset)/vset
 echo "vout = $&vout"
 echo "vout_err_pct = $&vout_err"
+
+* rejection at 0.47 uF
+alter COUT 0.47u
 ac dec 20 10 10meg
 let rej = -db(v(out))
-meas ac psrr10k_db find rej at=10k
-meas ac psrr1m_db find rej at=1meg
+meas ac low10k find rej at=10k
+meas ac low1m find rej at=1meg
 meas ac psrr100_db find rej at=100
+echo "psrr10k_047_db = $&low10k"
+echo "psrr1m_047_db = $&low1m"
+set first10k = "$&low10k"
+set first1m = "$&low1m"
+
+* rejection at 2.2 uF, and the lower of the two
+alter COUT 2.2u
+ac dec 20 10 10meg
+let rej = -db(v(out))
+meas ac high10k find rej at=10k
+meas ac high1m find rej at=1meg
+echo "psrr10k_220_db = $&high10k"
+echo "psrr1m_220_db = $&high1m"
+let worst10k = ($first10k + high10k - abs($first10k - high10k))/2
+let worst1m = ($first1m + high1m - abs($first1m - high1m))/2
+echo "psrr10k_db = $&worst10k"
+echo "psrr1m_db = $&worst1m"
 .endc
 .end

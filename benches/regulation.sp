@@ -4,26 +4,26 @@ Polaris-ldo regulation after power-up
 .include cells/pass_array_18.spice
 .include benches/lib/harness.spice
 
-* 1.2 V at the nominal trim word
+* 1.2 V at the nominal trim word, 10 mA from the electronic load
 .param code=2 trim=16 vset=1.2
+.csparam vset={vset}
 VSENSE out sense 0
+VLOAD loadset 0 dc 10m
+BLOAD out 0 i=v(loadset)*v(out)/sqrt(v(out)*v(out) + 4e-4)
 
-* 0.1 mA from power-up, 10 mA from 2.5 ms
-RLIGHT out 0 {vset/0.1m}
-ILOAD out 0 dc 0 pwl(0 0 2.5m 0 2.51m 9.9m)
-
-.option method=gear reltol=1e-4
-* the figures are plateau means, so a 5 us step cap will do
 .control
 set num_threads=1
-save v(out)
-tran 5u 3.5m
-meas tran vlight avg v(out) from=2.3m to=2.5m
-meas tran vheavy avg v(out) from=3.3m to=3.5m
-let err = 100*abs(vheavy - 1.2)/1.2
-let loadreg = 1000*(vlight - vheavy)
+op
+let vheavy = v(out)
+let err = 100*abs(vheavy - vset)/vset
 echo "vout = $&vheavy"
+echo "vout_err_pct = $&err"
 echo "err_pct = $&err"
+
+* load regulation, following the solution down to 0.1 mA
+dc VLOAD 10m 0.1m -0.1m
+let last = length(v(out)) - 1
+let loadreg = 1000*(v(out)[last] - vheavy)
 echo "loadreg_mv = $&loadreg"
 .endc
 .end

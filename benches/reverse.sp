@@ -4,24 +4,34 @@ Polaris-ldo reverse current into VIN18
 .include cells/pass_array_18.spice
 .include benches/lib/harness.spice
 
-* event 0: 2.5 V and 10 mA on the 3.3 V array, RAIL_SEL rises at 2.5 ms with VSEL still at 2.5 V
-* event 1: 1.3 V and 10 mA on the 1.8 V array, VIN18 falls to 0 in 10 us at 2.5 ms
+* event 0: 2.5 V and 10 mA on the 3.3 V array, RAIL_SEL rises at 10 us with VSEL still at 2.5 V
+* event 1: 1.3 V and 10 mA on the 1.8 V array, VIN18 falls to 0 in 10 us from 10 us
 .param event=0
 .param rail={event > 0.5 ? 1.8 : 3.3} code={event > 0.5 ? 3 : 15} vset={1 + 0.1*code}
-.param b_rs_end=1 tpin={event > 0.5 ? 1 : 2.5m}
-.param tstep={event > 0.5 ? 2.5m : 1} v18end={event > 0.5 ? 0 : vin18}
+.param b_rs_end=1 tpin={event > 0.5 ? 1 : tevent}
+.param tstep={event > 0.5 ? tevent : 1} v18end={event > 0.5 ? 0 : vin18}
+.csparam vset={vset}
 VSENSE out sense 0
 RLOAD out 0 {vset/10m}
 
-.option method=gear reltol=1e-4
+* First-order gear with a 50 ns cap resolves the 10 ns pin edge and the break-before-make of the
+* rail driver, and damps its switching, which stopped second-order runs.
+.option method=gear maxord=1
 .control
 set num_threads=1
 save v(out) i(VS18)
-tran 1u 3.5m
+op
+let vout = v(out)
+let vout_err = 100*abs(vout - vset)/vset
+echo "vout = $&vout"
+echo "vout_err_pct = $&vout_err"
+
+* the event from the operating point
+tran 10n 400u 0 50n
 let irev = i(VS18)
 let irev_pos = (irev + abs(irev))/2
-meas tran irev_peak max irev_pos from=2.5m to=3.5m
-meas tran qrev integ irev_pos from=2.5m to=3.5m
+meas tran irev_peak max irev_pos from=10u to=400u
+meas tran qrev integ irev_pos from=10u to=400u
 let peak_ua = 1e6*irev_peak
 let charge_nc = 1e9*qrev
 echo "irev_peak_ua = $&peak_ua"

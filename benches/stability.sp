@@ -4,35 +4,50 @@ Polaris-ldo loop gain by Tian probe
 .include cells/pass_array_18.spice
 .include benches/lib/harness.spice
 
-* top or bottom code of the rail
+* top or bottom code of the rail, or a code that the row sets
 .param code={top > 0.5 ? (rail < 2.5 ? 3 : 15) : 0}
 .param vset={1 + 0.1*code}
-* electronic load: iload down to 0.1 V, falling to zero at 0 V so that the power-up cannot pull OUT
-* below ground; its small-signal conductance is 4 uS at 1.0 V and 10 mA
-BLOAD out 0 i={iload}*v(out)/sqrt(v(out)*v(out) + 4e-4)
+* electronic load: 10 mA in state 1 and 0.1 mA in state 2, each from a power-up of its own, down
+* to 0.1 V and falling to zero at 0 V so that the power-up cannot pull OUT below ground
+.param state=1 load={state > 1.5 ? 1e-4 : 1e-2}
+BLOAD out 0 i={load}*v(out)/sqrt(v(out)*v(out) + 4e-4)
 
 * probe between OUT and SENSE
 VPROBE out sense dc 0 ac 1
 IPROBE 0 out dc 0 ac 0
 
-.csparam vset={vset}
+.csparam vset={vset} load={load}
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set loadname = "$&load"
+
+* every capacitor and ESR case at this load's operating point
 op
 let vout = v(out)
 let vout_err = 100*abs(vout - vset)/vset
 echo "vout = $&vout"
 echo "vout_err_pct = $&vout_err"
-ac dec 40 0.01 100meg
-let vx1 = v(out)
-let ix1 = i(VPROBE)
-alter VPROBE acmag=0
-alter IPROBE acmag=1
-ac dec 40 0.01 100meg
-let vx2 = v(out)
-let ix2 = i(VPROBE)
-set wr_singlescale
-set wr_vecnames
-wrdata tian.txt ac1.vx1 ac1.ix1 vx2 ix2
+foreach cap 0.47u 2.2u
+  foreach esr 0.005 0.1
+    alter COUT $cap
+    alter RESR = $esr
+    alter VPROBE acmag=1
+    alter IPROBE acmag=0
+    ac dec 40 0.01 100meg
+    let vx1 = v(out)
+    let ix1 = i(VPROBE)
+    set first = $curplot
+    alter VPROBE acmag=0
+    alter IPROBE acmag=1
+    ac dec 40 0.01 100meg
+    let vx1 = {$first}.vx1
+    let ix1 = {$first}.ix1
+    let vx2 = v(out)
+    let ix2 = i(VPROBE)
+    wrdata tian_{$loadname}_{$cap}_{$esr}.txt vx1 ix1 vx2 ix2
+  end
+end
 .endc
 .end

@@ -6,20 +6,22 @@ Polaris-ldo power-up with soft-start
 
 * top or bottom code of the rail, 0.1 mA load
 .param code={top > 0.5 ? (rail < 2.5 ? 3 : 15) : 0}
-* DVDD and the pins ramp with the rails
-.param vset={1 + 0.1*code} tstop=4m tdvdd={tramp}
+* the supplies, DVDD and the pins ramp up from zero together
+.param vset={1 + 0.1*code} tstop=4m powered=0 tdvdd={tramp}
 VSENSE out sense 0
 RLIGHT out 0 {vset/0.1m}
 
-.option method=gear reltol=1e-4
-* the step control resolves the soft-start, so the cap is 5 us
+* First-order gear with a 5 us cap. The soft-start takes about a millisecond, so the cap resolves
+* VOUT's rise and overshoot, and first-order gear damps the switching events of the ramp, which
+* stopped second-order runs. The looser tolerances keep the ramp's events to about 3000 steps.
+.option method=gear maxord=1 reltol=1e-3 abstol=1e-12 chgtol=1e-15
 .tran 5u {tstop}
 .control
 set num_threads=1
-save v(out)
+save v(out) v(xdut.bok)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(out)
+wrdata startup.txt v(out) v(xdut.bok)
 .endc
 .end

@@ -60,3 +60,14 @@ def phase_margin(frequencies, gains):
             phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
             return crossover, 180 + phase
     raise LoopError("loop gain never falls below 1")
+
+
+def lowest_margin(cases):
+    """Return (case, crossover, margin) of the case with the lowest phase margin.
+
+    cases maps a case name to its (frequencies, gains). Every case must give a margin.
+    """
+    if not cases:
+        raise LoopError("no loop-gain case")
+    results = [(name, *phase_margin(*record)) for name, record in cases.items()]
+    return min(results, key=lambda result: result[2])

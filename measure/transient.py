@@ -56,3 +56,21 @@ def overshoot_pct(values, final):
     if final <= 0:
         raise TransientError("final value must be positive")
     return max(0.0, 100 * (max(values) - final) / final)
+
+
+def rising_edges(values, low, high):
+    """Return how often the record rises from below low to above high.
+
+    The two levels form a hysteresis band, so that noise near one level counts once.
+    """
+    if not values:
+        raise TransientError("empty record")
+    if not low < high:
+        raise TransientError("the low level must lie below the high level")
+    edges, armed = 0, values[0] < low
+    for value in values:
+        if armed and value > high:
+            edges, armed = edges + 1, False
+        elif value < low:
+            armed = True
+    return edges

@@ -54,6 +54,26 @@ def test_margin_refuses_garbled_axis():
         loop.phase_margin([1], [10])
 
 
+def test_lowest_margin_in_both_orders():
+    frequencies = log_grid(1, 1e8)
+    steep = (frequencies, single_pole_loop(1000, 100, 1e5, frequencies))
+    gentle = (frequencies, single_pole_loop(500, 100, 1e5, frequencies))
+    for cases in ({"steep": steep, "gentle": gentle}, {"gentle": gentle, "steep": steep}):
+        name, _, margin = loop.lowest_margin(cases)
+        assert name == "steep"
+        assert margin == pytest.approx(loop.phase_margin(*steep)[1])
+
+
+def test_lowest_margin_fails_on_any_bad_case():
+    frequencies = log_grid(1, 1e8)
+    good = (frequencies, single_pole_loop(1000, 100, 1e5, frequencies))
+    inverted = (frequencies, [-gain for gain in good[1]])
+    with pytest.raises(loop.LoopError):
+        loop.lowest_margin({"good": good, "inverted": inverted})
+    with pytest.raises(loop.LoopError):
+        loop.lowest_margin({})
+
+
 def test_tian_gain_of_known_loop():
     # figures from an ngspice run of an ideal loop: gain 100, 1 kOhm out, 10 kOhm load, so T = 1000/11
     vx1, ix1 = 0.99010880317, -9.8911968348e-07
@@ -118,6 +138,20 @@ def test_short_record_fails():
 
 
 # wrdata files
+
+def test_rising_edges_counts_each_pulse_once():
+    record = [0, 0.2, 3.3, 3.1, 3.3, 0.1, 0, 3.3, 3.3]
+    assert transient.rising_edges(record, 1.0, 2.3) == 2
+    assert transient.rising_edges([3.3, 3.3, 0, 3.3], 1.0, 2.3) == 1
+    assert transient.rising_edges([0, 1.5, 0.5, 1.5, 0], 1.0, 2.3) == 0
+
+
+def test_rising_edges_refuses_bad_levels():
+    with pytest.raises(transient.TransientError):
+        transient.rising_edges([], 1.0, 2.3)
+    with pytest.raises(transient.TransientError):
+        transient.rising_edges([0, 3.3], 2.3, 1.0)
+
 
 def test_wrdata_reads_real_and_complex(tmp_path):
     path = tmp_path / "data.txt"

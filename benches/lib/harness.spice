@@ -5,12 +5,20 @@
 .param code=2 ac33=0 ac18=0 tramp18={tramp} tdvdd=20u
 .param tstep=1 v33end={vdd} v18end={vin18} tpin=1 b_rs_end={b_rs}
 .param rail18={rail < 2.5 ? 1 : 0}
+* powered=1 starts every source at its end value, for a run from the operating point, and leaves
+* the ramps 1 ns long so that an event may follow from 10 ns on
+.param powered=1
+* a bench's event (pin, rail or load step) comes at tevent; the power-up before it sets tevent past its end
+.param tevent=10u
+.param tup={powered > 0.5 ? 1n : tramp} tup18={powered > 0.5 ? 1n : tramp18}
+.param tupd={powered > 0.5 ? 1n : tdvdd}
 
-* supplies ramping from zero
-* The dc value serves .op, .ac and .noise. The pwl ramps up at power-up and moves to its end value at tstep.
-VS33 vin33 0 dc {vdd} pwl(0 0 {tramp} {vdd} {tstep} {vdd} {tstep + 10u} {v33end}) ac {ac33}
-VS18 vin18 0 dc {vin18} pwl(0 0 {tramp18} {vin18} {tstep} {vin18} {tstep + 10u} {v18end}) ac {ac18}
-VSD dvdd 0 dc {dvdd} pwl(0 0 {tdvdd} {dvdd})
+* supplies
+* The dc value serves .op, .ac and .noise. With powered=0 the pwl ramps up from zero, and it moves
+* to its end value at tstep.
+VS33 vin33 0 dc {vdd} pwl(0 {vdd*powered} {tup} {vdd} {tstep} {vdd} {tstep + 10u} {v33end}) ac {ac33}
+VS18 vin18 0 dc {vin18} pwl(0 {vin18*powered} {tup18} {vin18} {tstep} {vin18} {tstep + 10u} {v18end}) ac {ac18}
+VSD dvdd 0 dc {dvdd} pwl(0 {dvdd*powered} {tupd} {dvdd})
 
 * digital pins from DVDD-level drivers
 * DVDD and the pins are up in 20 us, ahead of the rails, as on a chip whose core supply comes up
@@ -21,17 +29,17 @@ VSD dvdd 0 dc {dvdd} pwl(0 0 {tdvdd} {dvdd})
 .param b_t0={floor(trim/1) - 2*floor(trim/2)} b_t1={floor(trim/2) - 2*floor(trim/4)}
 .param b_t2={floor(trim/4) - 2*floor(trim/8)} b_t3={floor(trim/8) - 2*floor(trim/16)}
 .param b_t4={floor(trim/16) - 2*floor(trim/32)}
-VPEN pen 0 dc {b_en*dvdd} pwl(0 0 {tdvdd} {b_en*dvdd})
-VPRS prs 0 dc {b_rs*dvdd} pwl(0 0 {tdvdd} {b_rs*dvdd} {tpin} {b_rs*dvdd} {tpin + 10n} {b_rs_end*dvdd})
-VPV0 pv0 0 dc {b_v0*dvdd} pwl(0 0 {tdvdd} {b_v0*dvdd})
-VPV1 pv1 0 dc {b_v1*dvdd} pwl(0 0 {tdvdd} {b_v1*dvdd})
-VPV2 pv2 0 dc {b_v2*dvdd} pwl(0 0 {tdvdd} {b_v2*dvdd})
-VPV3 pv3 0 dc {b_v3*dvdd} pwl(0 0 {tdvdd} {b_v3*dvdd})
-VPT0 pt0 0 dc {b_t0*dvdd} pwl(0 0 {tdvdd} {b_t0*dvdd})
-VPT1 pt1 0 dc {b_t1*dvdd} pwl(0 0 {tdvdd} {b_t1*dvdd})
-VPT2 pt2 0 dc {b_t2*dvdd} pwl(0 0 {tdvdd} {b_t2*dvdd})
-VPT3 pt3 0 dc {b_t3*dvdd} pwl(0 0 {tdvdd} {b_t3*dvdd})
-VPT4 pt4 0 dc {b_t4*dvdd} pwl(0 0 {tdvdd} {b_t4*dvdd})
+VPEN pen 0 dc {b_en*dvdd} pwl(0 {b_en*dvdd*powered} {tupd} {b_en*dvdd})
+VPRS prs 0 dc {b_rs*dvdd} pwl(0 {b_rs*dvdd*powered} {tupd} {b_rs*dvdd} {tpin} {b_rs*dvdd} {tpin + 10n} {b_rs_end*dvdd})
+VPV0 pv0 0 dc {b_v0*dvdd} pwl(0 {b_v0*dvdd*powered} {tupd} {b_v0*dvdd})
+VPV1 pv1 0 dc {b_v1*dvdd} pwl(0 {b_v1*dvdd*powered} {tupd} {b_v1*dvdd})
+VPV2 pv2 0 dc {b_v2*dvdd} pwl(0 {b_v2*dvdd*powered} {tupd} {b_v2*dvdd})
+VPV3 pv3 0 dc {b_v3*dvdd} pwl(0 {b_v3*dvdd*powered} {tupd} {b_v3*dvdd})
+VPT0 pt0 0 dc {b_t0*dvdd} pwl(0 {b_t0*dvdd*powered} {tupd} {b_t0*dvdd})
+VPT1 pt1 0 dc {b_t1*dvdd} pwl(0 {b_t1*dvdd*powered} {tupd} {b_t1*dvdd})
+VPT2 pt2 0 dc {b_t2*dvdd} pwl(0 {b_t2*dvdd*powered} {tupd} {b_t2*dvdd})
+VPT3 pt3 0 dc {b_t3*dvdd} pwl(0 {b_t3*dvdd*powered} {tupd} {b_t3*dvdd})
+VPT4 pt4 0 dc {b_t4*dvdd} pwl(0 {b_t4*dvdd*powered} {tupd} {b_t4*dvdd})
 
 * pin source resistance
 RPEN pen en 1k

@@ -1,4 +1,4 @@
-"""Phase margin from the two Tian probe runs."""
+"""Lowest phase margin over the loop-gain cases of a run."""
 
 import math
 import os
@@ -9,17 +9,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import loop, wrdata  # noqa: E402
 
+NAMES = ["vx1", "ix1", "vx2", "ix2"]
+CASES = 8
+
 
 def main():
-    # read both injections
-    record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "tian.txt"
-    names = ["ac1.vx1", "ac1.ix1", "vx2", "ix2"]
-    frequencies, vectors = wrdata.read(record, names)
-    gains = [loop.tian_gain(*point) for point in zip(*(vectors[name] for name in names))]
+    # read both injections of every load, capacitor and ESR case
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    records = sorted(folder.glob("tian_*.txt"))
+    if len(records) != CASES:
+        raise wrdata.WrdataError(f"{folder}: {len(records)} loop-gain records, expected {CASES}")
+    cases = {}
+    for record in records:
+        frequencies, vectors = wrdata.read(record, NAMES)
+        gains = [loop.tian_gain(*point) for point in zip(*(vectors[name] for name in NAMES))]
+        cases[record.stem] = (frequencies, gains)
+        print(f"stability: {record.stem} dc gain {20 * math.log10(abs(gains[0])):.1f} dB")
 
-    # read the margin at crossover
-    crossover, margin = loop.phase_margin(frequencies, gains)
-    print(f"dc_gain_db = {20 * math.log10(abs(gains[0])):.6g}")
+    # report the worst case
+    name, crossover, margin = loop.lowest_margin(cases)
+    print(f"stability: lowest margin in {name}")
     print(f"fc_hz = {crossover:.6g}")
     print(f"pm_deg = {margin:.6g}")
 

@@ -12,8 +12,9 @@ from measure import transient, wrdata  # noqa: E402
 def main():
     # read VOUT from the run folder
     record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt"
-    times, vectors = wrdata.read(record, ["v(out)"])
+    times, vectors = wrdata.read(record, ["v(out)", "v(xdut.bok)"])
     vout = vectors["v(out)"]
+    vin33 = float(os.environ["SIGNOFF_VDD"])
 
     # judge against the mean of the last 0.5 ms
     final = transient.final_value(times, vout, 0.5e-3)
@@ -22,10 +23,14 @@ def main():
     print(f"settle_ms = {settle * 1e3:.6g}")
     print(f"overshoot_pct = {transient.overshoot_pct(vout, final):.6g}")
 
+    # count the rises of bias-ok between a third and two thirds of VIN33
+    rises = transient.rising_edges(vectors["v(xdut.bok)"], vin33 / 3, 2 * vin33 / 3)
+    print(f"bok_rises = {rises}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (ValueError, OSError) as error:
+    except (KeyError, ValueError, OSError) as error:
         print(f"startup: {error}", file=sys.stderr)
         sys.exit(1)
