@@ -25,8 +25,8 @@ signoff: setup
 	signoff run $(CONFIG)
 
 # block benches at the corner crossings, outside CI
-crossings:
-	$(PYTHON) benches/crossings.py
+crossings: setup
+	signoff run crossings/polaris_ldo_crossings.toml
 
 # refresh the copy of the locked limits
 lock:

@@ -1,18 +1,36 @@
 Bandgap DC figures over temperature
 
-* Supply and trim code 16
+* Supply
 VIN vin 0 {vdd}
-VT0 t0 0 0
-VT1 t1 0 0
-VT2 t2 0 0
-VT3 t3 0 0
-VT4 t4 0 {vdd}
-VT0B t0b 0 {vdd}
-VT1B t1b 0 {vdd}
-VT2B t2b 0 {vdd}
-VT3B t3b 0 {vdd}
-VT4B t4b 0 0
 VH hold 0 0
+
+* Trim code 16 from the logic through 1 kOhm, shifted as in the top cell
+VLOG dvdd 0 {dvdd}
+VT0 trim0_d 0 0
+VT1 trim1_d 0 0
+VT2 trim2_d 0 0
+VT3 trim3_d 0 0
+VT4 trim4_d 0 {dvdd}
+RT0 trim0_d trim0 1k
+RT1 trim1_d trim1 1k
+RT2 trim2_d trim2 1k
+RT3 trim3_d trim3 1k
+RT4 trim4_d trim4 1k
+XLT0 trim0 t0 t0b dvdd vin 0 lvlshift
+XLT1 trim1 t1 t1b dvdd vin 0 lvlshift
+XLT2 trim2 t2 t2b dvdd vin 0 lvlshift
+XLT3 trim3 t3 t3b dvdd vin 0 lvlshift
+XLT4 trim4 t4 t4b dvdd vin 0 lvlshift
+CW_T0 t0 0 50f
+CW_T0B t0b 0 50f
+CW_T1 t1 0 50f
+CW_T1B t1b 0 50f
+CW_T2 t2 0 50f
+CW_T2B t2b 0 50f
+CW_T3 t3 0 50f
+CW_T3B t3b 0 50f
+CW_T4 t4 0 50f
+CW_T4B t4b 0 50f
 
 * Bandgap with its startup port idle
 XBG vin 0 t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b hold kick vbg vref ibamp ibdrv ibsu bandgap
@@ -30,6 +48,7 @@ XLK kick 0 0 0 sg13_hv_nmos w=1u l=1u
 .nodeset v(xbg.vpg)={vdd-1.25} v(kick)=1.55 v(xbg.vcp)={vdd-1.75} v(vbg)=0.97
 
 .include cells/bandgap.spice
+.include cells/lvlshift.spice
 .option method=gear reltol=1e-4
 
 .control

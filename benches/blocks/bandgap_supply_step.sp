@@ -8,17 +8,34 @@ VRSEL rsel_s 0 0
 RRSEL rsel_s rsel 10k
 RRSELB vin rselb 10k
 
-* Trim code 16
-VT0 t0 0 0
-VT1 t1 0 0
-VT2 t2 0 0
-VT3 t3 0 0
-RT4 vin t4 10k
-RT0B vin t0b 10k
-RT1B vin t1b 10k
-RT2B vin t2b 10k
-RT3B vin t3b 10k
-VT4B t4b 0 0
+* Trim code 16 from the logic through 1 kOhm, shifted as in the top cell
+VLOG dvdd 0 {dvdd}
+VT0 trim0_d 0 0
+VT1 trim1_d 0 0
+VT2 trim2_d 0 0
+VT3 trim3_d 0 0
+VT4 trim4_d 0 {dvdd}
+RT0 trim0_d trim0 1k
+RT1 trim1_d trim1 1k
+RT2 trim2_d trim2 1k
+RT3 trim3_d trim3 1k
+RT4 trim4_d trim4 1k
+XLT0 trim0 t0 t0b dvdd vin 0 lvlshift
+XLT1 trim1 t1 t1b dvdd vin 0 lvlshift
+XLT2 trim2 t2 t2b dvdd vin 0 lvlshift
+XLT3 trim3 t3 t3b dvdd vin 0 lvlshift
+XLT4 trim4 t4 t4b dvdd vin 0 lvlshift
+CW_T0 t0 0 50f
+CW_T0B t0b 0 50f
+CW_T1 t1 0 50f
+CW_T1B t1b 0 50f
+CW_T2 t2 0 50f
+CW_T2B t2b 0 50f
+CW_T3 t3 0 50f
+CW_T3B t3b 0 50f
+CW_T4 t4 0 50f
+CW_T4B t4b 0 50f
+
 
 XBG vin 0 t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b bokb kick vbg vref ibamp ibdrv ibsu bandgap
 XSU vin vin18 0 enl rsel rselb vbg kick ibsu bok bokb selok startup
@@ -31,6 +48,7 @@ CBOKB bokb 0 50f
 
 .include cells/bandgap.spice
 .include cells/startup.spice
+.include cells/lvlshift.spice
 
 .control
 set num_threads=1

@@ -1,31 +1,36 @@
 fb_string ratio, Thevenin resistance and noise at every code
 .include cells/fb_string.spice
+.include cells/lvlshift.spice
+.csparam dvdd_level={dvdd}
 
 * Output and code bits
 VSENSE SENSE 0 dc 1.2 ac 0
 VSUP VIN33 0 dc {vdd}
-VB0 B0 0 dc 0
-VB1 B1 0 dc 0
-VB2 B2 0 dc 0
-VB3 B3 0 dc 0
+VLOG DVDD 0 dc {dvdd}
+VB0 B0D 0 dc 0
+VB1 B1D 0 dc 0
+VB2 B2D 0 dc 0
+VB3 B3D 0 dc 0
+RB0 B0D B0 1k
+RB1 B1D B1 1k
+RB2 B2D B2 1k
+RB3 B3D B3 1k
 
-* Drive each bit and its complement through a buffer-like source impedance
-BS0 S0D 0 v = v(B0)*v(VIN33)
-BS0B S0BD 0 v = (1-v(B0))*v(VIN33)
-BS1 S1D 0 v = v(B1)*v(VIN33)
-BS1B S1BD 0 v = (1-v(B1))*v(VIN33)
-BS2 S2D 0 v = v(B2)*v(VIN33)
-BS2B S2BD 0 v = (1-v(B2))*v(VIN33)
-BS3 S3D 0 v = v(B3)*v(VIN33)
-BS3B S3BD 0 v = (1-v(B3))*v(VIN33)
-RS0 S0D S0 1k
-RS0B S0BD S0B 1k
-RS1 S1D S1 1k
-RS1B S1BD S1B 1k
-RS2 S2D S2 1k
-RS2B S2BD S2B 1k
-RS3 S3D S3 1k
-RS3B S3BD S3B 1k
+* Shift each bit to VIN33 as in the top cell
+XL0 B0 S0 S0B DVDD VIN33 0 lvlshift
+XL1 B1 S1 S1B DVDD VIN33 0 lvlshift
+XL2 B2 S2 S2B DVDD VIN33 0 lvlshift
+XL3 B3 S3 S3B DVDD VIN33 0 lvlshift
+
+* Wire loads of the shifter outputs, as in the top cell
+CW_S0 S0 0 50f
+CW_S0B S0B 0 50f
+CW_S1 S1 0 50f
+CW_S1B S1B 0 50f
+CW_S2 S2 0 50f
+CW_S2B S2B 0 50f
+CW_S3 S3 0 50f
+CW_S3B S3B 0 50f
 
 XSTR SENSE FB S0 S0B S1 S1B S2 S2B S3 S3B 0 fb_string
 
@@ -37,16 +42,21 @@ IPROBE 0 FB dc 0 ac 1
 set num_threads=1
 let worst = 0
 let rthmax = 0
+let rswitchmax = 0
 foreach b3 0 1
   foreach b2 0 1
     foreach b1 0 1
       foreach b0 0 1
         let code = 8*$b3 + 4*$b2 + 2*$b1 + $b0
         let vout = 1.0 + 0.1*code
-        alter VB0 dc = $b0
-        alter VB1 dc = $b1
-        alter VB2 dc = $b2
-        alter VB3 dc = $b3
+        let l0 = $b0*dvdd_level
+        let l1 = $b1*dvdd_level
+        let l2 = $b2*dvdd_level
+        let l3 = $b3*dvdd_level
+        alter VB0 dc = $&l0
+        alter VB1 dc = $&l1
+        alter VB2 dc = $&l2
+        alter VB3 dc = $&l3
         alter VSENSE dc = vout
         op
         let ratio = v(FB)/v(SENSE)
@@ -63,6 +73,9 @@ foreach b3 0 1
         echo "rth_ohm_code$&code = $&rth"
         let rswitch = rth - $rstring
         echo "switch_path_ohm_code$&code = $&rswitch"
+        if rswitch > rswitchmax
+          let rswitchmax = rswitch
+        end
         if rth > rthmax
           let rthmax = rth
         end
@@ -75,10 +88,12 @@ foreach b3 0 1
 end
 echo "ratio_error_worst_pct = $&worst"
 echo "rth_max_ohm = $&rthmax"
+echo "switch_path_max_ohm = $&rswitchmax"
 
 * Check the string current at code 2 (1.2 V)
+let l1 = dvdd_level
 alter VB0 dc = 0
-alter VB1 dc = 1
+alter VB1 dc = $&l1
 alter VB2 dc = 0
 alter VB3 dc = 0
 alter VSENSE dc = 1.2

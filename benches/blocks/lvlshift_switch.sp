@@ -50,7 +50,9 @@ echo "lvlshift_yb_rise_delay_ns = $&ybr"
 echo "lvlshift_ivin33_static_low_na = $&il"
 echo "lvlshift_ivin33_static_high_na = $&ih"
 echo "lvlshift_idvdd_static_high_na = $&id"
+let y_high_drop = abs(vecmax(v(VIN33)) - y_high)
 echo "lvlshift_y_high_v = $&y_high"
+echo "lvlshift_y_high_drop_v = $&y_high_drop"
 echo "lvlshift_y_low_v = $&y_low"
 .endc
 .end
