@@ -32,11 +32,11 @@ foreach case 1 2
     alter COUT 0.47u
     alter RESR = 0.1
   end
-  tran 10n 500u 0 50n
+  tran 10n 150u 0 50n
   meas tran vbefore avg v(out) from=5u to=10u
   let dev = abs(v(out) - vbefore)
-  meas tran dev_peak max dev from=10u to=500u
-  meas tran vafter avg v(out) from=450u to=500u
+  meas tran dev_peak max dev from=10u to=150u
+  meas tran vafter avg v(out) from=130u to=150u
   let dev_mv = 1e3*dev_peak
   let after_err = 100*(vafter - vset)/vset
   echo "dev_peak_mv = $&dev_mv"

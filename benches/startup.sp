@@ -8,6 +8,8 @@ Polaris-ldo power-up with soft-start
 .param code={top > 0.5 ? (rail < 2.5 ? 3 : 15) : 0}
 * the supplies, DVDD and the pins ramp up from zero together
 .param vset={1 + 0.1*code} tstop=4m powered=0 tdvdd={tramp}
+* the VIN18 ramp of the slow-rail row
+.param tup18={tramp18}
 VSENSE out sense 0
 RLIGHT out 0 {vset/0.1m}
 

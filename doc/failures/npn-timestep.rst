@@ -21,29 +21,39 @@ that stopped at bias-ok every time at tt ran through. First-order gear
 time. A second try with second-order gear, with a finer step cap or saving
 every vector, got through in few cases.
 
-Fix. The benches of the whole regulator run through benches/powered_up.py and
-benches/whole_deck.py, which run a stopped transient again, first with its
-step cap scaled by 0.6 and then with first-order gear.
+Fix. Nothing runs a stopped transient again. Each bench fixes one method in
+its deck, and benches/from_power_up.py powers the regulator up with one fixed
+method before each bench that needs an operating point. The attempts on the
+power-up, recorded so far:
+
+1. Second-order gear, the project's tolerances (reltol 1e-4, abstol 1e-13,
+   chgtol 1e-16) and a 10 us cap ran through at tt on the 3.3 V rail at
+   1.2 V in 44 s, but earlier CI runs stopped at the top codes with it, which
+   is why the retries had been added.
+2. First-order gear with the same tolerances ran through at tt at 1.2 V but
+   took 270 s, because its truncation error at those tolerances forces tiny
+   steps. With reltol 1e-3, abstol 1e-12 and chgtol 1e-15 it took 45 s. With
+   a 10 us cap it stopped at tt on the 3.3 V rail at 2.5 V and 0.1 mA, at
+   284 us, naming the bandgap's QB. Saved node voltages showed nothing
+   slewing at that moment: OUT was rising through 1.67 V at 2.5 mV/us, and the
+   rail driver's comparator was some 10 mV short of its threshold. The step
+   was at its 10 us cap when one step failed to converge, and every smaller
+   step failed after it, so the accepted state itself could not be continued.
+3. The same with a 2 us cap ran through that case in 40 s, fewer steps than
+   with the 10 us cap, since the smaller cap removed most rejected steps. This
+   is now the fixed power-up of every bench (first-order gear, reltol 1e-3,
+   abstol 1e-12, chgtol 1e-15, 2 us cap, 1.5 ms).
+
+The start-up deck uses the same method, with a 5 us cap, since its figures
+come from the same kind of run. The event decks (load step, reverse current,
+rail change) run first-order gear from the operating point with a cap of 20 to
+50 ns across their event.
+
 DVDD and the pins ramp ahead of the rails except in the start-up bench, which
-removed the stop at 16 us. A transient whose end
-state alone is used (a power-up before a small-signal analysis, the accuracy
-bench's runs) goes straight to first-order gear with trtol=50.
-Each stopped attempt keeps its log in the run folder, and a run whose last
-attempt stops fails. The 1 TOhm shunt on every node, tried first, cured some
-stops at tt but kept every ss_cold power-up from converging, and was taken out.
+removed the stop at 16 us in the rail ramp at ss_cold. The 1 TOhm shunt on
+every node, tried first, cured some stops at tt but kept every ss_cold
+power-up from converging, and was taken out.
 
-Still open. The retries are a workaround, not a fix. The bandgap's cascode
-bias line vcp drove six cascode gates and the npn QB with no decoupling, and
-it slewed at 2.95 V/us during the start-up kick at ss_cold. A 1.9 pF cap_cmim
-from VIN33 to vcp now cuts that to 0.47 V/us. The bandgap block benches ran
-through before and after this change, so the stop could not be reproduced at
-block level, and the change has not yet been shown to remove the stops in the
-whole regulator. A power-up before the loop-gain analysis at tt, on the
-3.3 V rail at 2.5 V, 0.1 mA, 2.2 uF and 0.1 Ohm, still stopped in a signoff
-sim run after the change.
-
-The slow-rail power-up at tt (0.47 uF, 1.8 V rail, top code, VIN18 ramping
-over 10 ms) stopped twice in single-corner `signoff sim` runs both before the
-selector enable of R11 went in (at 0.85 ms, naming the bandgap's Q3) and after
-it (at 7.95 ms, naming Q3 and then Q1), and passed on the third attempt with
-first-order gear each time, so the selector enable did not add this stop.
+Still open. The cause inside the npn13G2 model was not found. A stop that
+comes back at a corner is recorded here as a further attempt, and its row
+stays in signoff/pending.
