@@ -27,11 +27,11 @@ echo "vout = $&vout"
 echo "vout_err_pct = $&vout_err"
 
 * the event from the operating point
-tran 10n 200u 0 50n
+tran 10n 150u 0 50n
 let irev = i(VS18)
 let irev_pos = (irev + abs(irev))/2
-meas tran irev_peak max irev_pos from=10u to=200u
-meas tran qrev integ irev_pos from=10u to=200u
+meas tran irev_peak max irev_pos from=10u to=150u
+meas tran qrev integ irev_pos from=10u to=150u
 let peak_ua = 1e6*irev_peak
 let charge_nc = 1e9*qrev
 echo "irev_peak_ua = $&peak_ua"

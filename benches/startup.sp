@@ -13,11 +13,11 @@ Polaris-ldo power-up with soft-start
 VSENSE out sense 0
 RLIGHT out 0 {vset/0.1m}
 
-* First-order gear with a 5 us cap. The soft-start takes about a millisecond, so the cap resolves
+* First-order gear with a 2 us cap. The soft-start takes about a millisecond, so the cap resolves
 * VOUT's rise and overshoot, and first-order gear damps the switching events of the ramp, which
 * stopped second-order runs. The looser tolerances keep the ramp's events to about 3000 steps.
 .option method=gear maxord=1 reltol=1e-3 abstol=1e-12 chgtol=1e-15
-.tran 5u {tstop}
+.tran 2u {tstop}
 .control
 set num_threads=1
 save v(out) v(xdut.bok)

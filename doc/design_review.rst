@@ -157,12 +157,7 @@ fault found there with its fix and the row, bench or run that now covers it.
        loads VMAX18. Every node of the switch tree has a resistor to a tap of
        its own branch. The hold copy of the integrator level has its switches
        on the drain side, so its source node no longer floats.
-     - Open. The whole regulator's .op still fails through gmin and source
-       stepping, so the small-signal benches still power the regulator up
-       first. Gmin stepping stalls at each part with two states or a switched
-       loop: the start-up kick, the hysteresis of the three comparators, the
-       selector latch, the release of VREF and the follower enables (see the
-       failure note on the operating point). This stands in signoff/pending.
+     - Replaced by R10 revised below.
    * - R11
      - With VIN18 up before VIN33, both selector gates sat at 0 V and joined
        VIN18 to OUT.
@@ -191,17 +186,16 @@ fault found there with its fix and the row, bench or run that now covers it.
        every code by altering the pins, with temperature sweeps at 0.1 and
        10 mA. VREF at the reading word is printed in every run and must agree
        within 100 ppm.
-     - Rows accuracy (40 samples) and function_trimmed (every corner). Both
-       give no figure yet, because the read run's operating point does not
-       converge (R10).
+     - Rows accuracy (40 samples) and function_trimmed (every corner). Each
+       pass of a sample solves its operating point from the nodesets of a
+       power-up of the same sample (R10 revised).
    * - R14
      - Every stopped transient was run again with a finer step and then with
        first-order gear, at up to 5.5 times the run time.
      - medium
      - No retries. A stop is a design failure with its note in doc/failures.
-     - Open with R10. The accuracy bench runs no transient and is never
-       retried, but the other benches of the whole regulator keep their
-       retries until the operating point converges by itself.
+     - No bench retries. Each transient deck fixes its method and step cap
+       (R21), and a stop fails its run.
    * - R15
      - The trim procedure clamped a correction beyond the 5-bit range without
        an error.
@@ -214,8 +208,10 @@ fault found there with its fix and the row, bench or run that now covers it.
      - medium
      - Plain decks wherever a deck will do. The crossings become a
        configuration of their own.
-     - Open. The bench drivers go with R10, and the crossings configuration
-       is still to be built. Both stand in signoff/pending.
+     - The drivers are gone. One runner, benches/from_power_up.py, powers the
+       regulator up and runs the deck, and passes the deck's own output
+       through. The crossings are the configuration
+       crossings/polaris_ldo_crossings.toml, run by ``make crossings``.
    * - R17
      - The amplifier fixture fed an ideal reference and bias and a resistor
        for the VMAX18 selector, which hid R9. Wire loads sat on five nets.
@@ -224,9 +220,12 @@ fault found there with its fix and the row, bench or run that now covers it.
        carry estimated wire loads.
      - The loop block bench. The top cell carries estimated wire loads on
        the level-shifter outputs, the follower enables, bias-ok, the selector
-       enable, both bias currents, VMAX18 and VHIGH. The resistor stand-in
-       for the selector in the amplifier fixture is still open in
-       signoff/pending.
+       enable, both bias currents, VMAX18 and VHIGH. The block benches take
+       their pins through real level shifters, and the rail-driver threshold
+       bench runs on real bandgap and start-up cells. The amplifier fixture
+       still stands a model in for the VMAX18 selector, because with the real
+       rail_driver its operating point fell into the bandgap's dead state.
+       That stands in signoff/pending.
    * - R18
      - The PMOS bias-line filter of the amplifier sat near 500 Hz, and some
        size comments of the bandgap disagreed with the devices.
@@ -248,3 +247,77 @@ fault found there with its fix and the row, bench or run that now covers it.
        corner. The CI run of 0780643 met it at every corner,
        worst 13.4 mV at ss_cold (change to the 3.3 V rail), against 34.2 mV
        in single-bench runs before the fix.
+   * - R10 revised
+     - Demanding an operating point found from zero was a fault of the plan.
+       The bandgap with its start-up, three comparators with hysteresis and
+       the selector latch are bistable by design, and a plain .op failed at
+       24 of 24 conditions.
+     - high
+     - Each bench of the whole regulator powers it up from its pins in the
+       same run, with first-order gear, and solves its operating point from
+       the end state as nodesets. Block benches that converge by themselves
+       stay plain decks.
+     - benches/from_power_up.py for every bench from an operating point, and
+       the VOUT rows of R12 extended to every such bench (vout_dropout,
+       vout_loadstep, vout_regulation, vout_iq, vout_reverse,
+       vout_rail_change). A load whose operating point from the other load's
+       state fell into the dead state (VOUT at 0.2 mV, caught by
+       vout_stability) gets a power-up of its own.
+   * - R20
+     - CI took about 400 core-minutes, because every run paid for a power-up,
+       and the loop gain alone ran 96 of them.
+     - high
+     - One power-up serves every capacitor and ESR case of a row. The
+       power-up is 1.5 ms with a 2 us cap and first-order gear at looser
+       tolerances, about 40 s at tt.
+     - The run time that .ci/run prints and the README's slowest benches.
+   * - R21
+     - Every whole-regulator transient stopped somewhere with "timestep too
+       small", and every figure came from a retry.
+     - high
+     - Each transient deck fixes one method and its step cap across the
+       event, with the reason in the deck. The event decks run first-order
+       gear from the operating point.
+     - Every transient row has a figure in every run, or stands in
+       signoff/pending with its record in the failure note on the npn stops.
+       At tt the load-step undershoot at 1.0 V on the 3.3 V rail was 18.663
+       and 18.623 mV (5 and 100 mOhm) with first-order gear and a 20 ns cap,
+       18.666 and 18.625 mV with the cap divided by four, and 18.667 and
+       18.626 mV with second-order gear.
+   * - R22
+     - Codes 4, 8 and 12 on the 3.3 V rail keep code 0's crossover with a
+       lower x33 pole, and were never run.
+     - high
+     - A 5 pF cap_cmim bypasses the added gain segments above 45 to 134 kHz.
+       The pole now sits at least 5.1 times above the crossover at codes 4
+       to 15 in the loop block bench (see the note on the middle-code pole).
+     - Rows phase_margin_codes and vout_stability_codes at codes 4, 8 and 12,
+       both loads and all four capacitor and ESR cases, every corner.
+   * - R23
+     - At trim word 0 and -40 C the bias-ok current check had no margin.
+     - high
+     - A 1.87 MOhm sense resistor and 7 % hysteresis. The block bench shows
+       1.34 or more at word 0 and ss_cold (see the note on the bias-ok
+       margin).
+     - Rows startup_trim_settle and startup_trim_bias_ok at words 0 and 31 at
+       ss_cold and ff_hot, and startup_bias_ok at every start-up condition.
+   * - R24
+     - With VIN33 up and DVDD removed the EN shifter holds its state, so the
+       regulator cannot be turned off.
+     - medium
+     - A DVDD-absent detector that forces the EN and RAIL_SEL shifters to 0.
+     - Scheduled with the drawn core, before the level shifter is drawn. It
+       stands in signoff/pending as dvdd_reset.
+   * - R25
+     - The rail-change row ran only at 1 uF, and at 0.47 uF the gap's sag
+       scales close to the limit.
+     - medium
+     - The rail-change deck runs both directions at 1 uF with 50 mOhm and at
+       0.47 uF with 100 mOhm from one operating point.
+     - Row rail_change at both capacitors, every corner.
+   * - R26
+     - Nothing limits the output current into a short.
+     - high
+     - A replica current limit on each array.
+     - Scheduled after the specification is built. It stands in
+       signoff/pending as current_limit.

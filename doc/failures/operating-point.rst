@@ -154,3 +154,14 @@ ngspice's progress messages, at the same 24 conditions:
 
 This is the fourth recorded attempt. The operating point stays open in
 signoff/pending.
+
+Resolution. The parts that fold the homotopy path are bistable by design, so
+an operating point found from zero was the wrong demand. Every bench of the
+whole regulator now powers it up from its pins in the same run
+(benches/from_power_up.py) and solves its operating point from the end state
+as nodesets. The harness starts every source at its end value for that
+operating point, so a bench's event follows from a converged state. Every such
+bench prints VOUT's error there, and a row holds it within 1 %. In the first
+runs at tt an operating point at 0.1 mA from the nodesets of a 10 mA state, and
+the other way round, fell into the dead state (VOUT 0.2 mV and 13 uV), so the
+loop-gain bench powers up once for each load.
