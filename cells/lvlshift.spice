@@ -22,6 +22,9 @@ XMP2 X2 X1 VIN33 VIN33 sg13_hv_pmos w=0.3u l=1u ng=1
 * so that X1 falling well below its threshold releases it.
 XC1 VIN33 X1 cap_cmim w=5u l=5u
 XMN3 X2 X1 VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
+* Holds X2 low against the rising VIN33 as XC1 lifts X1, and gives the latch node a capacitance of
+* its own. Without it a power-up at ss_cold stopped with "timestep too small" at X1.
+XC2 X2 VSS cap_cmim w=5u l=5u
 
 * Buffer the outputs on VIN33
 * small inverters, the next stage is a few switch gates

@@ -57,3 +57,10 @@ power-up from converging, and was taken out.
 Still open. The cause inside the npn13G2 model was not found. A stop that
 comes back at a corner is recorded here as a further attempt, and its row
 stays in signoff/pending.
+
+4. With the fixed power-up of attempt 3, the power-up at ss_cold on the 3.3 V
+   rail at 2.5 V and 10 mA stopped at 86 us, naming node X1 of the RAIL_SEL
+   level shifter. X2, the other node of that latch, had only its devices'
+   capacitance. A 5u x 5u cap_cmim from X2 to VSS, the mirror of XC1 on X1,
+   holds X2 low while VIN33 rises, which is the state the shifter is meant to
+   wake in, and the same power-up then ran through.

@@ -102,14 +102,18 @@ not measured, because the accuracy bench reads VOUT from an operating point
 that does not converge by itself yet. The run writes the whole table to
 `build/signoff/polaris_ldo/spec/table.md`.
 
-The whole regulator does not yet find its DC operating point by itself. The
-noise, supply-rejection and loop-gain benches therefore power the regulator
-up in a transient and start their operating point from its end state
-(`benches/powered_up.py`). Long transients of the whole regulator stop at
-switching events with "timestep too small" in the kit's npn13G2 model, and the
-benches run such a transient again with a finer step cap and then with
-first-order gear, and say so in the run's log. What was found about the
-operating point so far is in the failure note on it in `doc/failures/`.
+The regulator has parts with two stable states by design (the bandgap with
+its start-up, comparators with hysteresis, the selector latch), so ngspice
+cannot find its DC operating point from zero. Every bench that needs an
+operating point therefore powers the regulator up from its pins first
+(`benches/from_power_up.py`): a 1.5 ms power-up with first-order gear, whose
+end state becomes the nodesets of the bench's own operating point. Events
+(a load step, a rail change, a lost rail) start from that operating point.
+Each such bench prints VOUT's error there, held within 1 % by a row of its
+own, so that no figure comes from a dead state. The start-up and rail-order
+benches are plain decks, since their power-up is the event they measure.
+No bench runs a stopped transient again. The record of the stops met is in
+the failure note on them in `doc/failures/`.
 
 The slowest benches of that run, in core-minutes summed over their runs from
 the times of their run folders, were stability (150), reverse (88, with one
@@ -135,18 +139,20 @@ Run the unit tests and the whole sign-off run, as CI does:
     make test
 
 `make crossings` runs each block's shortest testbench at the crossings of the
-specification's ranges, outside CI, and writes the corner crossings page in
-`doc/`.
+specification's ranges, outside CI, as the sign-off configuration
+`crossings/polaris_ldo_crossings.toml`. Its last results are on the corner
+crossings page in `doc/`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One subcircuit a file: the seven leaves, the two pass arrays and the top cell |
-| `benches/` | Testbenches of the whole regulator, the harness they share, the drivers that run them (`powered_up.py`, `whole_deck.py`), the accuracy bench and post scripts |
+| `benches/` | Testbenches of the whole regulator, the harness they share, the runner that powers the regulator up before a bench (`from_power_up.py`), the accuracy bench and post scripts |
 | `benches/blocks/` | Testbenches of single blocks |
 | `trim/` | Production trim procedure |
 | `measure/` | Measurements used by the post scripts |
 | `signoff/` | Sign-off configuration, the copy of the specification limits, and the pending list |
+| `crossings/` | Sign-off configuration of the block benches at the corner crossings, outside CI |
 | `doc/` | Design review, corner crossings and notes on each design failure met |
 | `tests/` | Unit tests of the Python code |
