@@ -79,10 +79,15 @@ XPB18 o18 da18 VIN33 VIN33 sg13_hv_pmos w=2u l=4u ng=1
 * long NMOS keeps leakage low from the comparator low level near 0.4 V
 XPI2 v33b o33 VIN33 VIN33 sg13_hv_pmos w=1u l=1u ng=1
 XNI2 v33b o33 VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+* About 150 fF slows the edge that closes each hysteresis loop to some 100 ns. Without it the
+* regenerative flip at ss_cold stopped a power-up with "timestep too small" as VIN33 crossed 2.6 V.
+XCB33 v33b VSS cap_cmim w=10u l=10u
 XPI3 v33ok v33b VIN33 VIN33 sg13_hv_pmos w=1u l=1u ng=1
 XNI3 v33ok v33b VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XPI4 v18b o18 VIN33 VIN33 sg13_hv_pmos w=1u l=1u ng=1
 XNI4 v18b o18 VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+* same edge on the VIN18 hysteresis loop
+XCB18 v18b VSS cap_cmim w=10u l=10u
 XPI5 v18ok v18b VIN33 VIN33 sg13_hv_pmos w=1u l=1u ng=1
 XNI5 v18ok v18b VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 

@@ -64,3 +64,14 @@ stays in signoff/pending.
    capacitance. A 5u x 5u cap_cmim from X2 to VSS, the mirror of XC1 on X1,
    holds X2 low while VIN33 rises, which is the state the shifter is meant to
    wake in, and the same power-up then ran through.
+
+5. The start-up deck at ss_cold, whose DVDD ramps with the rails, stopped at
+   86 us in two of its eight runs (2.2 uF, code 0 on either rail), naming the
+   bandgap's QB and Q8A, as VIN33 crossed the 2.6 V threshold of the start-up
+   cell's VIN33 comparator. Its hysteresis loop (o33, the buffer v33b, the
+   switch XNH33 across a divider segment) closes through nodes with only their
+   devices' capacitance, so the flip is regenerative within picoseconds. About
+   150 fF on v33b, and the same on v18b of the VIN18 comparator, slows that
+   edge to some 100 ns, and the run at 2.2 uF on the 3.3 V rail then passed
+   the threshold. The slow-rail run at ss_cold had stopped at 8.9 ms in the
+   same way at the VIN18 comparator.
