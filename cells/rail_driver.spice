@@ -38,6 +38,9 @@ XMS2 CO D2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 * minimum inverters
 XMS3 OLB CO VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
 XMS4 OLB CO VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* About 150 fF slows the edge that closes the hysteresis loop through XMY2 to some 100 ns, as in the
+* start-up comparators, where a regenerative flip within picoseconds stopped power-ups.
+XCOL OLB VSS cap_cmim w=10u l=10u
 XMS5 OL OLB VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
 XMS6 OL OLB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 

@@ -34,6 +34,8 @@ XPBS os das VIN33 VIN33 sg13_hv_pmos w=2u l=4u ng=1
 XNPS os nb VSS VSS sg13_hv_nmos w=1u l=80u ng=1
 XPI0 curb os VIN33 VIN33 sg13_hv_pmos w=1u l=1u ng=1
 XNI0 curb os VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+* same edge on the hysteresis loop of the current check
+XCBC curb VSS cap_cmim w=10u l=10u
 XPI1 curok curb VIN33 VIN33 sg13_hv_pmos w=1u l=1u ng=1
 XNI1 curok curb VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
