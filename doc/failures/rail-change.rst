@@ -45,3 +45,14 @@ both paths stay off with bias-ok high (VSEL above the 1.8 V rail's range with
 RAIL_SEL at 1, where the comparator holds the 1.8 V path off), the integrator
 is no longer held and may drift to a limit; the control logic steps VSEL down
 before such a change.
+
+At 0.47 uF. Run from the operating point at 0.47 uF with 100 mOhm as well as
+at 1 uF (design-review fault R25), the change to the 3.3 V rail dips 29.4 mV at
+tt and 41.3 mV at ss_cold (single-corner `signoff sim` runs of the rail-change
+bench), against 13.1 mV and about 13 mV at 1 uF. During the break-before-make
+gap the 10 mA load comes from the output capacitor alone, about 21 mV a
+microsecond at 0.47 uF, so the gap at ss_cold is near 2 us. Most of it is the
+8 uA pull that takes GATE18 up until the off sense of the 1.8 V array reads
+it off. Still open: shorten the gap, for example with a stronger pull while
+the gate is far from its off level, or by parking GATE18 at VMAX18 rather
+than VHIGH while OUT is below VIN18. The row stands in signoff/pending.
