@@ -49,7 +49,7 @@ before such a change.
 At 0.47 uF. Run from the operating point at 0.47 uF with 100 mOhm as well as
 at 1 uF (design-review fault R25), the change to the 3.3 V rail dips 29.4 mV at
 tt and 41.3 mV at ss_cold (single-corner `signoff sim` runs of the rail-change
-bench), against 13.1 mV and about 13 mV at 1 uF. During the break-before-make
+bench), against 13.1 mV and 18.3 mV at 1 uF. During the break-before-make
 gap the 10 mA load comes from the output capacitor alone, about 21 mV a
 microsecond at 0.47 uF, so the gap at ss_cold is near 2 us. Most of it is the
 8 uA pull that takes GATE18 up until the off sense of the 1.8 V array reads
