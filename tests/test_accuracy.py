@@ -10,21 +10,28 @@ import pytest
 from benches import accuracy
 
 CASES = Path(__file__).parent / "cases"
+PASSES = ["read", "loads33", "check33light", "check33heavy", "loads18", "check18light", "check18heavy"]
 
 
 def case(name):
-    return (CASES / name).read_text()
+    return (CASES / f"accuracy_{name}.log").read_text()
+
+
+def state(written):
+    return (f"* Intermediate Transient Solution\n* Circuit: polaris-ldo trim reading and check\n"
+            f"* Recorded at simulation time: {written:g}\n.ic v(vin33) = 3.3\n.ic v(out) = 1.2\n")
 
 
 # deck assembly
 
-def test_both_runs_share_one_circuit():
+def test_every_pass_shares_one_circuit():
     lines = accuracy.circuit("/run/header.spice", "/run/cells.spice")
-    read = accuracy.deck(lines, accuracy.read_control(1.2))
-    check = accuracy.deck(lines, accuracy.check_control(20, 1.2))
-    assert read.split(".control")[0] == check.split(".control")[0]
-    assert read.startswith(accuracy.TITLE + "\n")
-    assert read.rstrip().endswith(".end")
+    decks = [accuracy.deck(lines, accuracy.read_control(1.2)),
+             accuracy.deck(lines, accuracy.loads_control(3.3, 20, 1.2)),
+             accuracy.deck(lines, accuracy.check_control(1.8, 1e-4, 20, 1.2)),
+             accuracy.deck(lines, accuracy.power_up_control(), accuracy.power_up_tail())]
+    assert len({text.split(".control")[0] for text in decks}) == 1
+    assert all(text.startswith(accuracy.TITLE + "\n") and text.rstrip().endswith(".end") for text in decks)
 
 
 def test_circuit_includes_header_netlist_cells_and_harness_in_order():
@@ -34,6 +41,7 @@ def test_circuit_includes_header_netlist_cells_and_harness_in_order():
     assert includes[-1] == str(accuracy.ROOT / "benches/lib/harness.spice")
     assert all(Path(path).is_file() for path in includes[2:])
     assert lines.index(".temp 27") > lines.index(".include /run/header.spice")
+    assert ".param rail=3.3 code=2 trim=16" in lines
 
 
 def test_every_altered_pin_is_a_harness_source():
@@ -59,120 +67,220 @@ def test_invalid_pins_fail(rail, code, word):
         accuracy.pin_levels(rail, code, word, 1.2)
 
 
-@pytest.mark.parametrize("stop", [accuracy.COLD, accuracy.HOT])
-def test_temperature_sweeps_reach_both_ends_in_small_steps(stop):
-    words = accuracy.temperature_sweep(stop).split()
+@pytest.mark.parametrize("span, stop", [("cold", -40), ("hot", 85)])
+@pytest.mark.parametrize("load", [1e-4, 1e-2])
+def test_temperature_sweeps_reach_both_ends_in_small_steps(span, stop, load):
+    words = accuracy.temperature_sweep(span, load).split()
     assert words[:2] == ["dc", "temp"]
-    start, end, step = map(float, words[2:5])
-    assert (start, end) == (27, stop)
-    assert 0 < abs(step) <= 25
-    assert math.isclose(start + accuracy.TEMP_STEPS * step, stop)
-    assert words[5:] == ["VISET", "0.0001", "0.01", "0.0099"]
+    start, end, step = map(float, words[2:])
+    assert start == 27 and 0 < (end - stop) / step < 1e-5
+    assert 0 < abs(step) <= accuracy.TEMP_STEP[load] <= 5
+    assert math.isclose(start + accuracy.temperature_steps(span, load) * step, stop)
+    temperatures = accuracy.temperatures(span, load)
+    assert (temperatures[0], temperatures[-1]) == (27, stop)
+    assert len(temperatures) == accuracy.temperature_steps(span, load) + 1
 
 
-def test_check_sets_the_word_before_the_sweeps_and_returns_to_the_reading_point():
-    control = accuracy.check_control(25, 1.2)
+def test_power_up_writes_one_state_before_the_rail_change_and_one_after():
+    control = accuracy.power_up_control()
     assert control[0] == "set num_threads=1"
-    first = next(index for index, line in enumerate(control) if line.startswith("dc temp"))
-    assert control.index("op") < first
-    assert control[:control.index("op")] == accuracy.read_control(1.2)[:control.index("op")]
-    assert "alter VPT0 dc = 1.2" in control[first - 10:first]
-    assert "alter VPT1 dc = 0" in control[first - 10:first]
-    assert sum(line.startswith("dc temp") for line in control) == 40
-    last = control[-15:]
-    assert "alter VPT4 dc = 1.2" in last and "alter VPT0 dc = 0" in last and "alter VPV1 dc = 1.2" in last
-    assert "alter VISET dc = 0.001" in last and "op" in last
+    stop = float(re.match(r"stop when time > (\S+)", control[2]).group(1))
+    assert 0 < stop < accuracy.SWITCH_AT < accuracy.POWER_UP_END
+    assert control[3] == f"tran 10u {accuracy.POWER_UP_END:g}"
+    assert control[4:] == ["wrnodev state33.ic", "delete all", "resume", "wrnodev state18.ic"]
+    tail = accuracy.power_up_tail()
+    assert ".param powered=0 tevent=1" in tail
+    assert any(line.startswith(".option method=gear maxord=1") for line in tail)
+    assert tail[-1] == f".param tpin={accuracy.SWITCH_AT:g} b_rs_end=1"
 
 
-def test_check_echoes_what_the_parser_expects():
+def test_loads_pass_sets_the_word_then_follows_each_load():
+    control = accuracy.loads_control(1.8, 25, 1.2)
+    ops = [index for index, line in enumerate(control) if line == "op"]
+    assert len(ops) == 2
+    assert "alter VPT0 dc = 1.2" in control[ops[0]:ops[1]] and "alter VPRS dc = 1.2" in control[:ops[0]]
+    assert control[ops[1] + 2] == 'echo "vout 1.8 $&vout"'
+    assert control[-4:] == ["dc VISET 0.001 0.0001 -1e-05", "wrnodev state18_light.ic",
+                            "dc VISET 0.001 0.01 0.0005", "wrnodev state18_heavy.ic"]
+
+
+def test_check_pass_reads_vref_at_the_nominal_word_before_the_trim_word():
+    control = accuracy.check_control(3.3, 1e-2, 25, 1.2)
+    first = control.index("op")
+    assert "alter VPT4 dc = 1.2" in control[:first] and "alter VPT0 dc = 0" in control[:first]
+    assert "alter VISET dc = 0.01" in control[:first]
+    assert control[first + 2] == 'echo "vref check33heavy $&vref"'
+    sweep = next(index for index, line in enumerate(control) if line.startswith("dc temp"))
+    assert "alter VPT0 dc = 1.2" in control[first:sweep] and "alter VPT1 dc = 0" in control[first:sweep]
+    assert sum(line.startswith("dc temp") for line in control) == 2
+
+
+@pytest.mark.parametrize("rail, load", [(3.3, 1e-4), (1.8, 1e-2)])
+def test_check_pass_echoes_what_the_parser_expects(rail, load):
     # Stand a number in for each value that ngspice would fill in.
-    log = "\n".join(re.sub(r"\$&\w+", "1.2", line[6:-1]) for line in accuracy.check_control(20, 1.2)
-                    if line.startswith("echo"))
-    vrefs, _, sweeps = accuracy.parse(log)
-    assert [label for label, _ in vrefs] == ["check", "final"]
-    assert [sweep[:4] for sweep in sweeps] == accuracy.expected_sweeps(20)
+    log = "\n".join(re.sub(r"\$&\w+", "0.5 0.4", line[5:].strip('"')) for line in
+                    accuracy.check_control(rail, load, 20, 1.2) if line.startswith("echo"))
+    log = log.replace("0.5 0.4", "0.5", 1)
+    vrefs, readings, vouts, sweeps = accuracy.parse(log)
+    assert vrefs == [(accuracy.check_name(rail, load), 0.5)] and not readings and not vouts
+    names = {"temp", "out", "fb", *(f"tap{code}" for code in accuracy.CODES[rail])}
+    assert set(sweeps) == {(rail, load, span, name) for span in accuracy.SPANS for name in names}
 
 
-# parsing of the runs' logs
+# the logs of each pass
 
 def test_read_log_gives_vref_and_vout():
-    vrefs, readings, sweeps = accuracy.parse(case("accuracy_read.log"))
-    assert vrefs == [("reading", 0.487522)]
-    assert readings == [1.17025]
-    assert sweeps == []
-    assert accuracy.failure(case("accuracy_read.log")) is None
+    assert accuracy.parse(case("read")) == ([("reading", 0.503723)], [1.21038], [], {})
+    assert accuracy.failure(case("read")) is None
 
 
-def test_transient_op_voids_the_run():
-    assert "stepping failed" in accuracy.failure(case("accuracy_transient_op.log"))
-    text = case("accuracy_transient_op.log").replace("failed", "done")
-    assert accuracy.failure(text) == "Note: Transient op started"
+def test_loads_log_gives_vref_and_trimmed_vout():
+    assert accuracy.parse(case("loads18")) == ([("loads18", 0.503723)], [], [(1.8, 1.20051)], {})
 
 
-def test_garbled_line_fails():
-    with pytest.raises(accuracy.BenchError):
-        accuracy.parse(case("accuracy_garbled.log"))
-    with pytest.raises(accuracy.BenchError):
-        accuracy.parse("vref reading nan\n")
+def test_check_log_gives_every_vector():
+    vrefs, _, _, sweeps = accuracy.parse(case("check33light"))
+    assert vrefs == [("check33light", 0.503723)]
+    assert len(sweeps) == 2 * (3 + 16)
+    assert sweeps[(3.3, 1e-4, "hot", "temp")] == pytest.approx(accuracy.temperatures("hot", 1e-4), abs=1e-4)
+    assert sweeps[(3.3, 1e-4, "cold", "out")][-1] == 1.20021
 
 
-def test_check_log_gives_every_sweep():
-    vrefs, readings, sweeps = accuracy.parse(case("accuracy_check.log"))
-    assert [value for _, value in vrefs] == [0.487522, 0.48753]
-    assert readings == []
-    assert len(sweeps) == len(accuracy.expected_sweeps(25)) == 40
-    assert sweeps[-1] == (25, 1.8, 3, "hot", 1.3052, 1.2961)
+def test_failed_operating_points_void_the_run():
+    assert accuracy.failure(case("transient_op")) == "Note: Starting dynamic gmin stepping"
+    assert accuracy.failure("Warning: source stepping failed\n") == "Warning: source stepping failed"
+    assert accuracy.failure("Note: Transient op started\n") == "Note: Transient op started"
+    assert accuracy.failure("doAnalyses: TRAN:  Timestep too small; time = 1e-05\n")
+
+
+def test_garbled_lines_fail():
+    with pytest.raises(accuracy.BenchError, match="garbled"):
+        accuracy.parse(case("garbled"))
+    for line in ("vref reading nan", "reading", "vout 3.3", "sweep 3.3 0.01 warm out 1.2", "sweep 3.3 0.01 hot out"):
+        with pytest.raises(accuracy.BenchError):
+            accuracy.parse(line + "\n")
+    with pytest.raises(accuracy.BenchError, match="twice"):
+        accuracy.parse("sweep 3.3 0.01 hot out 1.2\nsweep 3.3 0.01 hot out 1.2\n")
 
 
 def test_run_stops_at_the_first_failed_operating_point(tmp_path, monkeypatch):
     # Stand a script that prints a recorded log in for ngspice.
-    for name in ("accuracy_read.log", "accuracy_transient_op.log"):
+    for name in ("read", "transient_op"):
         (tmp_path / name).write_text(case(name))
     program = tmp_path / "ngspice"
     program.write_text('#!/bin/sh\ncat "$LOG"\n')
     program.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
 
-    monkeypatch.setenv("LOG", str(tmp_path / "accuracy_read.log"))
-    assert accuracy.simulate("read", "deck", tmp_path) == case("accuracy_read.log")
+    monkeypatch.setenv("LOG", str(tmp_path / "read"))
+    assert accuracy.simulate("read", "deck", tmp_path) == case("read")
     assert (tmp_path / "read.sp").read_text() == "deck"
 
-    monkeypatch.setenv("LOG", str(tmp_path / "accuracy_transient_op.log"))
-    with pytest.raises(accuracy.BenchError, match="stepping failed"):
+    monkeypatch.setenv("LOG", str(tmp_path / "transient_op"))
+    with pytest.raises(accuracy.BenchError, match="gmin stepping"):
         accuracy.simulate("read", "deck", tmp_path)
     assert "Transient op" not in (tmp_path / "read.log").read_text()
 
 
-# redraw check and error computation
+# states
+
+def test_state_becomes_nodesets(tmp_path):
+    (tmp_path / "state33.ic").write_text(state(3.81e-4))
+    assert accuracy.nodesets("state33", 3.8e-4, 4e-4, tmp_path) == "state33.nodeset"
+    text = (tmp_path / "state33.nodeset").read_text()
+    assert ".nodeset v(out) = 1.2" in text and ".ic " not in text
+
+
+def test_nodesets_leave_out_the_level_shifters_and_pins(tmp_path):
+    shifters = ["xdut.xlt3.x1", "xdut.xlv0.xc1.1", "xdut.xlen.ab", "xdut.t4b", "xdut.s2", "xdut.rselb", "xdut.enl",
+                "trim0", "pt2", "vsel3", "pv1", "en", "pen", "rail_sel", "prs"]
+    kept = ["xdut.vref", "xdut.xbg.qb", "xdut.xfb.tap3", "xdut.gate33", "xdut.xrd.d33", "xdut.sense", "vin18"]
+    (tmp_path / "state18.ic").write_text(state(5.5e-4) + "".join(f".ic v({node}) = 0.5\n" for node in shifters + kept))
+    accuracy.nodesets("state18", 5.5e-4, 5.5e-4, tmp_path)
+    nodes = re.findall(r"^\.nodeset v\((\S+)\)", (tmp_path / "state18.nodeset").read_text(), re.MULTILINE)
+    assert nodes == ["vin33", "out", *kept]
+
+
+@pytest.mark.parametrize("text", [state(4.2e-4), state(3.7e-4), state(3.9e-4).replace("v(out)", "v(sense)"),
+                                  state(3.9e-4).replace("Recorded at simulation time", "Recorded"), ""])
+def test_state_at_the_wrong_time_or_without_out_fails(tmp_path, text):
+    (tmp_path / "state33.ic").write_text(text)
+    with pytest.raises(accuracy.BenchError):
+        accuracy.nodesets("state33", 3.8e-4, 4e-4, tmp_path)
+
+
+# VOUT of every code from one solution
+
+def test_code_vout_has_known_answers():
+    # taps of the string at 5/(10+k) of OUT, FB held at 0.5 V
+    assert math.isclose(accuracy.code_vout(0.5, 1.2, 0.6), 1.0)
+    assert math.isclose(accuracy.code_vout(0.5, 1.2, 1.2 * 5 / 25), 2.5)
+    assert math.isclose(accuracy.code_vout(0.5006, 1.3, 0.5), 1.30156)
+    assert math.isclose(accuracy.code_vout(0.49, 1.0, 0.7), 0.7)
+
+
+@pytest.mark.parametrize("values", [(0.5, 1.2, 0.0), (0.5, -1.2, 0.6), (math.nan, 1.2, 0.6), (0.5, 1.2, 1.3)])
+def test_code_vout_of_bad_voltages_fails(values):
+    with pytest.raises(accuracy.BenchError):
+        accuracy.code_vout(*values)
+
+
+def sweeps_of(rail, load, fb=0.5, out=1.2):
+    """Return the vectors of a rail's sweeps at one load for a string that divides exactly."""
+    sweeps = {}
+    for span in accuracy.SPANS:
+        points = len(accuracy.temperatures(span, load))
+        sweeps[(rail, load, span, "temp")] = accuracy.temperatures(span, load)
+        sweeps[(rail, load, span, "out")] = [out] * points
+        sweeps[(rail, load, span, "fb")] = [fb] * points
+        for code in accuracy.CODES[rail]:
+            sweeps[(rail, load, span, f"tap{code}")] = [out * 5 / (10 + code)] * points
+    return sweeps
+
+
+def test_sweep_pairs_give_every_code_at_every_point():
+    pairs = accuracy.sweep_pairs(1.8, 1e-2, sweeps_of(1.8, 1e-2, fb=0.501))
+    points = sum(len(accuracy.temperatures(span, 1e-2)) for span in accuracy.SPANS)
+    assert len(pairs) == 4 * points
+    assert {condition[1] for _, _, condition in pairs} == {0, 1, 2, 3}
+    for vout, wanted, (rail, code, load, _) in pairs:
+        assert (rail, load) == (1.8, 1e-2)
+        assert math.isclose(vout, 1.002 * (1 + 0.1 * code))
+        assert math.isclose(wanted, 1 + 0.1 * code)
+    assert math.isclose(accuracy.worst(pairs)[0], 0.2)
+
+
+@pytest.mark.parametrize("change", ["missing", "short", "shifted"])
+def test_sweep_pairs_of_incomplete_sweeps_fail(change):
+    sweeps = sweeps_of(3.3, 1e-4)
+    if change == "missing":
+        del sweeps[(3.3, 1e-4, "hot", "tap15")]
+    elif change == "short":
+        sweeps[(3.3, 1e-4, "cold", "fb")].pop()
+    else:
+        sweeps[(3.3, 1e-4, "cold", "temp")] = [temp + 1 for temp in accuracy.temperatures("cold", 1e-4)]
+    with pytest.raises(accuracy.BenchError):
+        accuracy.sweep_pairs(3.3, 1e-4, sweeps)
+
+
+def test_worst_takes_the_largest_error_in_both_orders():
+    pairs = [(1.006, 1.0, "a"), (2.47, 2.5, "b"), (1.199, 1.2, "c")]
+    assert accuracy.worst(pairs) == pytest.approx((1.2, "b"))
+    assert accuracy.worst(pairs[::-1]) == pytest.approx((1.2, "b"))
+    with pytest.raises(accuracy.BenchError):
+        accuracy.worst([])
+
 
 def test_redraw_is_the_spread_of_vref():
-    vrefs = [("reading", 0.5), ("check", 0.50003), ("final", 0.49999)]
+    vrefs = [("reading", 0.5), ("loads33", 0.50003), ("check18heavy", 0.49999)]
     assert math.isclose(accuracy.redraw_ppm(vrefs), 80, rel_tol=1e-3)
     assert math.isclose(accuracy.redraw_ppm(vrefs[::-1]), 80, rel_tol=1e-3)
 
 
-@pytest.mark.parametrize("vrefs", [[], [("reading", 0.5)], [("reading", 0.5), ("check", 0.0)]])
+@pytest.mark.parametrize("vrefs", [[], [("reading", 0.5)], [("reading", 0.5), ("loads33", 0.0)]])
 def test_redraw_without_two_good_values_fails(vrefs):
     with pytest.raises(accuracy.BenchError):
         accuracy.redraw_ppm(vrefs)
-
-
-def test_sweep_errors_take_both_extremes():
-    sweeps = [(25, 3.3, 15, "cold", 2.53, 2.49), (25, 1.8, 0, "hot", 1.001, 0.99)]
-    pairs = accuracy.sweep_errors(sweeps)
-    assert pairs == [(2.53, 2.5), (2.49, 2.5), (1.001, 1.0), (0.99, 1.0)]
-    assert math.isclose(accuracy.worst_error_pct(pairs), 1.2)
-    assert math.isclose(accuracy.worst_error_pct(pairs[::-1]), 1.2)
-
-
-def test_summary_of_a_sample():
-    read_vrefs, readings, _ = accuracy.parse(case("accuracy_read.log"))
-    check_vrefs, _, sweeps = accuracy.parse(case("accuracy_check.log"))
-    figures = accuracy.summary(readings[0], 25, read_vrefs + check_vrefs, sweeps)
-    assert figures["trim_word"] == 25
-    assert math.isclose(figures["redraw_ppm"], 16.41, rel_tol=1e-3)
-    assert math.isclose(figures["untrimmed_pct"], 100 * (1.2 - 1.17025) / 1.2, rel_tol=1e-9)
-    assert math.isclose(figures["err_pct"], 1.2, rel_tol=1e-6)
 
 
 # the whole bench on recorded logs
@@ -180,14 +288,24 @@ def test_summary_of_a_sample():
 @pytest.fixture
 def signoff_run(tmp_path, monkeypatch):
     for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_DVDD": "1.2", "SIGNOFF_CORNER": "tt",
-                        "SIGNOFF_SEED": "3", "SIGNOFF_HEADER": tmp_path / "header.spice",
-                        "SIGNOFF_NETLIST": tmp_path / "cells.spice"}.items():
+                        "SIGNOFF_SEED": "1", "SIGNOFF_HEADER": tmp_path / "header.spice",
+                        "SIGNOFF_NETLIST": tmp_path / "cells.spice", "PDK_ROOT": tmp_path}.items():
         monkeypatch.setenv(name, str(value))
-    logs = {"read": case("accuracy_read.log"), "check": case("accuracy_check.log")}
+    spiceinit = tmp_path / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    spiceinit.parent.mkdir(parents=True)
+    spiceinit.write_text("* kit start-up\n")
+    logs = {name: case(name) for name in PASSES}
+    logs["powerup"] = ""
     decks = {}
 
+    # Write the states that each pass would write.
     def simulate(name, text, workdir):
         decks[name] = text
+        written = {"powerup": {"state33": 3.81e-4, "state18": 5.5e-4}}.get(name, {})
+        if name.startswith("loads"):
+            written = {f"state{name[5:]}_light": 1e-4, f"state{name[5:]}_heavy": 1e-2}
+        for state_name, time in written.items():
+            (workdir / f"{state_name}.ic").write_text(state(time))
         return logs[name]
 
     monkeypatch.setattr(accuracy, "simulate", simulate)
@@ -197,27 +315,68 @@ def signoff_run(tmp_path, monkeypatch):
 def test_bench_prints_its_figures(signoff_run, capsys):
     _, decks = signoff_run
     accuracy.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert printed == {"trim_word": "25", "redraw_ppm": "16.41", "untrimmed_pct": "2.479", "err_pct": "1.2"}
-    assert "alter VPT0 dc = 1.2" in decks["check"] and "alter VPT3 dc = 1.2" in decks["check"]
+    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line]
+    assert printed == [["err_pct", "0.344928"], ["untrimmed_pct", "0.865"], ["trim_word", "13"],
+                       ["redraw_ppm", "0"], ["vout_err_pct", "0.0416667"], ["vout_err_pct", "0.0425"]]
+    assert list(decks) == ["powerup", *PASSES]
+    assert ".include state33.nodeset" in decks["read"] and ".include state18_heavy.nodeset" in decks["check18heavy"]
+    assert "alter VPT0 dc = 1.2" in decks["loads18"] and "alter VPT3 dc = 1.2" in decks["check33light"]
 
 
 def test_bench_fails_when_the_draw_moves(signoff_run):
     logs, _ = signoff_run
-    logs["check"] = logs["check"].replace("vref final 0.48753", "vref final 0.48767")
+    logs["check18light"] = logs["check18light"].replace("vref check18light 0.503723", "vref check18light 0.503783")
     with pytest.raises(accuracy.BenchError, match="ppm"):
         accuracy.main()
 
 
-def test_bench_fails_on_a_missing_sweep(signoff_run):
+def test_bench_fails_on_a_missing_sweep_line(signoff_run):
     logs, _ = signoff_run
-    logs["check"] = "\n".join(line for line in logs["check"].splitlines() if "1.8 3 hot" not in line)
-    with pytest.raises(accuracy.BenchError, match="39"):
+    logs["check33heavy"] = "\n".join(line for line in logs["check33heavy"].splitlines()
+                                     if not line.startswith("sweep 3.3 0.01 hot tap9 "))
+    with pytest.raises(accuracy.BenchError, match="tap9"):
+        accuracy.main()
+
+
+def test_bench_fails_on_a_vector_of_another_code(signoff_run):
+    logs, _ = signoff_run
+    logs["check18light"] = logs["check18light"].replace("sweep 1.8 0.0001 hot tap3 ", "sweep 1.8 0.0001 hot tap4 ")
+    with pytest.raises(accuracy.BenchError, match="another rail, load or code"):
+        accuracy.main()
+
+
+def test_bench_fails_on_a_garbled_log(signoff_run):
+    logs, _ = signoff_run
+    logs["check33light"] = case("garbled")
+    with pytest.raises(accuracy.BenchError, match="garbled"):
+        accuracy.main()
+
+
+def test_bench_fails_on_a_missing_state(signoff_run, monkeypatch):
+    simulate = accuracy.simulate
+    monkeypatch.setattr(accuracy, "simulate", lambda name, text, workdir: "" if name == "powerup"
+                        else simulate(name, text, workdir))
+    with pytest.raises(OSError):
         accuracy.main()
 
 
 def test_bench_fails_on_a_reading_beyond_the_trim_range(signoff_run):
     logs, _ = signoff_run
-    logs["read"] = logs["read"].replace("reading 1.17025", "reading 1.08")
+    logs["read"] = logs["read"].replace("reading 1.21038", "reading 1.08")
     with pytest.raises(accuracy.TrimError):
+        accuracy.main()
+
+
+@pytest.mark.parametrize("reading, word", [("1.1498", 31), ("1.2535", 0)])
+def test_bench_fails_on_a_word_at_the_end_of_the_range(signoff_run, reading, word):
+    logs, _ = signoff_run
+    logs["read"] = logs["read"].replace("reading 1.21038", f"reading {reading}")
+    with pytest.raises(accuracy.BenchError, match=f"trim word {word} "):
+        accuracy.main()
+
+
+def test_bench_fails_on_a_dead_check_pass(signoff_run):
+    logs, _ = signoff_run
+    logs["loads18"] = logs["loads18"].replace("vout 1.8 1.20051", "vout 1.8 0.000245893")
+    with pytest.raises(accuracy.BenchError, match="regulating"):
         accuracy.main()
