@@ -55,3 +55,13 @@ wire loads of R17 went in. In the CI run of de82e69, with them, the row read
 Second path. In error_amp, a path from VIN18 through the body of the replica
 XMR18 and the drain of XMQ18 into VIN33 draws 432 uA from VIN18 while VIN33 is
 absent, though none of it reaches OUT.
+
+Window at ff_hot. In the CI run of c07cddc the row read 130 mA at ff_hot on the
+3.3 V rail and 17.7 mA on the 1.8 V rail. Saved waveforms of the 3.3 V-rail
+run show VIN18 supplying about 1.2 uA throughout: bias-ok rose at 1.0994 ms,
+before the end of the VIN33 ramp at 1.1 ms that closes the bench's window, and
+the 3.3 V array then charged OUT. The bias-ok current check, which now has more
+margin, decides earlier at ff_hot than before. The window must end where an
+array may first conduct. A window ending at bias-ok's mid-level crossing still
+caught the rising enable at ff_hot and found no crossing within the run at
+ss_cold, so the bench is unchanged and the row stands in signoff/pending.

@@ -65,42 +65,51 @@ rail_order).
 ## Results
 
 The figures below come from the schematic, in the CI run (`.ci/run` on a clean
-clone) of commit 0780643 on 2026-12-24, which ended in SIGNOFF OPEN after
-59 minutes on 8 cores, with 15 of the 29 items of the specification passed.
-They are the worst over the row's conditions at each corner. A dash is a
-corner where a run gave no figure, and such rows stand in `signoff/pending`
-with the reason.
+clone) of commit c07cddc on 2026-12-24, which took 43 minutes on 8 cores and
+ended in SIGNOFF FAIL, because rows that failed were not yet in
+`signoff/pending`. They are the worst over the row's conditions at each corner.
+A dash is a corner where a run gave no figure. Every row that is not met, or
+has no figure somewhere, stands in `signoff/pending` with the reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, VOUT error at 1.2 V, 10 mA | at most 1.5 % | 0.144 % | | |
-| noise, 10 Hz to 100 kHz at 1.2 V, 10 mA | at most 60 uVrms | 36.9 | 32.6 | 40.9 |
-| psrr_10k from the active rail | at least 40 dB | 52.3 | 53.2 | 47.9 |
-| psrr_1meg (stretch) | at least 30 dB | 37.7 | 37.0 | 38.6 |
-| dropout, error at 250 mV headroom | at most 1 % | 0.146 | 0.073 | 0.204 |
-| load_step at 1.2 V | at most 30 mV | 22.2 | 20.6 | 25.3 |
-| load_step_top at 2.5 V and 1.3 V | at most 30 mV | 21.5 | 20.0 | 24.7 |
-| phase_margin, worst of the runs that gave a figure | at least 45 degrees | 52.7 (-) | 48.4 (-) | 54.3 (-) |
-| startup_settle | at most 2 ms | 0.83 | 1.23 | 0.52 |
-| startup_overshoot | at most 2 % | 0.14 | 0.02 | 0.44 |
-| startup_slow_rail | at most 2 % | 0.11 | 0.00 | 0.43 |
-| reverse_rail_change, peak into VIN18 | at most 10 uA | 2.13 | - | 0.93 |
-| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.33 | 1.17 | 1.32 |
-| rail_change, peak deviation of VOUT at 1.2 V, 10 mA, both directions | at most 30 mV | 11.0 | 13.4 | 11.4 |
-| rail_order, peak from VIN18 into OUT with VIN33 absent | at most 10 uA | 3.12 | 2.74 | 1.57 |
-| vout_noise and vout_psrr, VOUT error at the operating point | at most 1 % | 0.15 | 0.35 | 0.22 |
-| quiescent, no load | at most 150 uA | 95.9 | | |
+| noise, 10 Hz to 100 kHz at 1.2 V, 10 mA | at most 60 uVrms | 36.9 | 32.3 (-) | 40.9 |
+| psrr_10k from the active rail | at least 40 dB | 52.3 | 53.2 (-) | 47.9 |
+| psrr_1meg (stretch) | at least 30 dB | 37.7 | 37.0 (-) | 38.6 |
+| dropout, error at 250 mV headroom | at most 1 % | 0.147 | - | 0.207 |
+| load_step at 1.2 V | at most 30 mV | 18.7 | 16.9 | 21.2 |
+| load_step_top at 2.5 V and 1.3 V | at most 30 mV | 25.6 | 24.5 | 27.3 |
+| phase_margin, both loads, every capacitor and ESR | at least 45 degrees | 52.7 | 48.4 (-) | 57.3 |
+| phase_margin_codes, codes 4, 8 and 12 | at least 45 degrees | 56.1 | - | 57.9 |
+| startup_settle | at most 2 ms | 0.83 | 1.23 (-) | 0.52 |
+| startup_overshoot | at most 2 % | 0.14 | 0.02 (-) | 0.40 |
+| startup_slow_rail | at most 2 % | 0.12 | - | 0.43 |
+| startup_trim_settle, trim words 0 and 31 | at most 2 ms | | 1.21 | 0.49 |
+| startup_bias_ok and startup_trim_bias_ok, rises of bias-ok | exactly 1 | 1 | 1 (-) | 1 |
+| reverse_rail_change, peak into VIN18 | at most 10 uA | 1.41 | - | 0.29 |
+| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.34 | 1.17 | 1.32 |
+| rail_change, both directions, 1 uF and 0.47 uF | at most 30 mV | 29.4 | 41.3 | 11.2 |
+| rail_order, peak into OUT while VIN33 is absent | at most 10 uA | 3.7 | 2.6 | 130000 |
+| quiescent, no load | at most 150 uA | 102.9 | | |
+| VOUT rows, error at each bench's operating point | at most 1 % | 0.18 | 0.37 | 0.24 |
 
-Row phase_margin gave no figure in 17 of its 96 runs, 8 at tt, 6 at ss_cold
-and 3 at ff_hot, 16 of them at the top code (14 at 2.5 V on the 3.3 V rail) and
-one at tt on the 1.8 V rail at code 0 and 0.1 mA, because the power-up before
-the analysis stopped. Row vout_stability has the same gaps and holds VOUT
-within 0.35 % in the other 79. Row reverse_rail_change gave no figure at
-ss_cold: its transient stopped twice, and the third attempt had not finished
-when the command reached its 30-minute limit. Rows accuracy and function_trimmed are
-not measured, because the accuracy bench reads VOUT from an operating point
-that does not converge by itself yet. The run writes the whole table to
+In (-) cells some runs of that corner gave no figure. Every run without a
+figure is at ss_cold on the 3.3 V rail, where the power-up stopped with
+"timestep too small" at about 86 us, as VIN33 crossed the 2.6 V threshold of
+the start-up cell's VIN33 comparator, and in the two slow-rail start-up runs at
+ss_cold. Row rail_change misses at ss_cold at 0.47 uF (design-review fault
+R25). Row rail_order misses at ff_hot because bias-ok now rises before the
+end of the VIN33 ramp there, and the bench counts the selected array's
+current from then on as current from VIN18 (see `signoff/pending`). The run
+writes the whole table to
 `build/signoff/polaris_ldo/spec/table.md`.
+
+That run also showed two faults of the benches, mended after it and checked
+in single-corner `signoff sim` runs: the regulation deck read a vector from
+another plot (function_typical is now 0.154 % at tt), and the accuracy bench
+still read from a plain operating point. The new accuracy bench met row
+function_trimmed at tt, ss_cold and ff_hot with 0.28, 0.10 and 0.25 %
+(trim words 15, 14 and 16), and 4 of 5 samples at tt (worst 0.38 %).
 
 The regulator has parts with two stable states by design (the bandgap with
 its start-up, comparators with hysteresis, the selector latch), so ngspice
@@ -115,12 +124,26 @@ benches are plain decks, since their power-up is the event they measure.
 No bench runs a stopped transient again. The record of the stops met is in
 the failure note on them in `doc/failures/`.
 
-The slowest benches of that run, in core-minutes summed over their runs from
-the times of their run folders, were stability (150), reverse (88, with one
-run stopped by the 30-minute limit), startup (82) and loadstep (29); the new
-rail_change bench took 8. The whole run took about 400 core-minutes by that
-measure, against 240. Two single-bench runs of the reverse bench shared the
-machine during part of that run, so these times are somewhat high.
+The slowest benches of the CI run of c07cddc, in core-minutes summed over
+their runs from the times of their run folders, are listed below. The
+accuracy bench of that run failed at once in every sample, and the new one
+costs about 2.5 core-minutes a sample, so the next run is expected above the
+240 core-minutes that a 2-core machine allows (item ci_time in
+`signoff/pending`).
+
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| stability | 21 | 69.5 |
+| startup | 34 | 57.6 |
+| reverse | 6 | 56.1 |
+| loadstep | 18 | 53.5 |
+| rail_change | 6 | 41.8 |
+| noise, psrr, dropout | 6 each | about 9 each |
+| whole run | | 323 |
+
+Six of the loadstep runs repeated others and are gone since. Three
+single-bench runs shared the machine during part of that run, so these times
+are somewhat high.
 
 ## Set-up and use
 
