@@ -280,7 +280,7 @@ fault found there with its fix and the row, bench or run that now covers it.
        gear from the operating point.
      - Every transient row has a figure in every run, or stands in
        signoff/pending with its record in the failure note on the npn stops.
-       At tt the load-step undershoot at 1.0 V on the 3.3 V rail was 18.663
+       At tt the load-step undershoot at 1.2 V on the 3.3 V rail was 18.663
        and 18.623 mV (5 and 100 mOhm) with first-order gear and a 20 ns cap,
        18.666 and 18.625 mV with the cap divided by four, and 18.667 and
        18.626 mV with second-order gear.
