@@ -73,5 +73,11 @@ stays in signoff/pending.
    devices' capacitance, so the flip is regenerative within picoseconds. About
    150 fF on v33b, and the same on v18b of the VIN18 comparator, slows that
    edge to some 100 ns, and the run at 2.2 uF on the 3.3 V rail then passed
-   the threshold. The slow-rail run at ss_cold had stopped at 8.9 ms in the
-   same way at the VIN18 comparator.
+   the threshold in a hand run. The slow-rail run at ss_cold had stopped at
+   8.9 ms in the same way at the VIN18 comparator.
+6. The CI run of c07cddc, with those capacitors and the same on curb and on
+   the rail driver's OLB, still stopped at ss_cold on the 3.3 V rail: the
+   same start-up run at 86 us, and the power-up of every bench there except
+   the load-step and rail-change benches at 86 us, naming QB, Q3 or Q8A. The
+   slow-rail runs at ss_cold stopped at 0.64 ms. Five attempts on this stop
+   are recorded here, and the rows stand in signoff/pending.
