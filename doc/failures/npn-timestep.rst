@@ -79,5 +79,5 @@ stays in signoff/pending.
    the rail driver's OLB, still stopped at ss_cold on the 3.3 V rail: the
    same start-up run at 86 us, and the power-up of every bench there except
    the load-step and rail-change benches at 86 us, naming QB, Q3 or Q8A. The
-   slow-rail runs at ss_cold stopped at 0.64 ms. Five attempts on this stop
-   are recorded here, and the rows stand in signoff/pending.
+   slow-rail runs at ss_cold stopped at 0.64 ms. The attempts on this stop
+   are the six above, and the rows stand in signoff/pending.
