@@ -7,10 +7,12 @@ Polaris-ldo loop gain by Tian probe
 * top or bottom code of the rail, or a code that the row sets
 .param code={top > 0.5 ? (rail < 2.5 ? 3 : 15) : 0}
 .param vset={1 + 0.1*code}
-* electronic load: 10 mA in state 1 and 0.1 mA in state 2, each from a power-up of its own, down
-* to 0.1 V and falling to zero at 0 V so that the power-up cannot pull OUT below ground
-.param state=1 load={state > 1.5 ? 1e-4 : 1e-2}
-BLOAD out 0 i={load}*v(out)/sqrt(v(out)*v(out) + 4e-4)
+* electronic load: 10 mA in state 1 and 0.1 mA in state 2, down to 0.1 V and falling to zero at
+* 0 V so that the power-up cannot pull OUT below ground. The power-up holds state 1 and moves to
+* state 2 at tcarry, over 1 us, so that both states come from one power-up: an operating point at
+* 0.1 mA from the 10 mA state alone fell into the bandgap's dead state.
+.param state=1 tcarry=1 load1=1e-2 load2=1e-4 load={state > 1.5 ? load2 : load1}
+BLOAD out 0 i=({load} + ({load2} - {load})*max(0, min(1, (time - {tcarry})*1e6)))*v(out)/sqrt(v(out)*v(out) + 4e-4)
 
 * probe between OUT and SENSE
 VPROBE out sense dc 0 ac 1

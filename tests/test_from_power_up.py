@@ -68,3 +68,18 @@ def test_stopped_or_fallen_back_run_fails(monkeypatch, tmp_path, log):
 def test_nonzero_exit_fails(monkeypatch, tmp_path):
     with pytest.raises(from_power_up.BenchError):
         run_with_log(monkeypatch, tmp_path, "vout = 1.2\n", code=1)
+
+
+def test_one_state_power_up_runs_to_its_end():
+    lines = from_power_up.power_up_control(1)
+    assert "tran 2u 0.0015 uic" in lines
+    assert lines[-1] == "wrnodev powerup1.ic"
+    assert not any(line.startswith(("stop", "resume")) for line in lines)
+
+
+def test_each_state_is_written_before_the_next_move():
+    lines = from_power_up.power_up_control(3)
+    assert lines.index("stop when time > 0.0015") < lines.index("tran 2u 0.0021 uic")
+    assert lines.index("wrnodev powerup1.ic") < lines.index("stop when time > 0.0018") < lines.index("wrnodev powerup2.ic")
+    assert lines[-2:] == ["resume", "wrnodev powerup3.ic"]
+    assert lines.count("delete all") == 2
