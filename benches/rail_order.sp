@@ -5,8 +5,10 @@ Polaris-ldo VIN18 up before VIN33
 .include benches/lib/harness.spice
 
 * VIN18 up from the operating point on, VIN33 at 0 V until t33 and then ramped, 1.2 V into 120 Ohm
-* Until VIN33 is up and bias-ok has risen only VIN18 can drive OUT, so the current into the load
-* and the output capacitor is the current from VIN18 to OUT.
+* Until either follower is enabled only VIN18 can drive OUT, so the current into the load and the
+* output capacitor is then the current from VIN18 to OUT. The window closes where EN33 or EN18 first
+* rises (benches/post/rail_order.py), or at the end of the VIN33 ramp: at ff_hot bias-ok rose before
+* the end of the ramp, and the 3.3 V array then charged OUT as it should.
 .param code=2 vset={1 + 0.1*code} t33=1m
 .param twin={t33 + tramp} tstop={t33 + tramp + 20u}
 .csparam vdd={vdd} vin18={vin18} t33={t33} twin={twin} tstop={tstop} rload={vset/10m}
@@ -16,7 +18,7 @@ RLOAD out 0 {vset/10m}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out) i(VS18) i(LESL)
+save v(out) i(VS18) i(LESL) v(xdut.en33) v(xdut.en18)
 
 * Start from VIN18 alone and hold VIN33 at 0 V until t33
 let v33 = vdd
@@ -30,17 +32,13 @@ echo "VIN18 at $&v18 V, VIN33 at 0 V until $&t33a s and at $&v33 V from $&t33b s
 let tend = tstop
 tran 1u $&tend
 
-* Peak currents until VIN33 is up
+* currents into OUT and from VIN18, and the follower enables
 let iout = abs(v(out)/rload + i(LESL))
 let i18 = abs(i(VS18))
-meas tran iout_peak max iout from=0 to=$&t33b
-meas tran i18_peak max i18 from=0 to=$&t33b
-meas tran out_peak max v(out) from=0 to=$&t33b
-let peak_ua = 1e6*iout_peak
-let i18_ua = 1e6*i18_peak
-let out_mv = 1e3*out_peak
-echo "iorder_peak_ua = $&peak_ua"
-echo "ivin18_peak_ua = $&i18_ua"
-echo "out_peak_mv = $&out_mv"
+let enable = (v(xdut.en33) + v(xdut.en18) + abs(v(xdut.en33) - v(xdut.en18)))/2
+set wr_singlescale
+set wr_vecnames
+wrdata rail_order.txt iout i18 v(out) enable
+echo "window end $&t33b"
 .endc
 .end

@@ -26,6 +26,8 @@ set wr_vecnames
 set loadname = "$&load"
 
 * every capacitor and ESR case at this load's operating point
+* 20 points a decade from 1 Hz read the margin within 0.04 degrees of 40 from 0.01 Hz, over the
+* 136 cases of the CI run of c07cddc, and the loop's phase at 1 Hz lay between -22 and -66 degrees.
 op
 let vout = v(out)
 let vout_err = 100*abs(vout - vset)/vset
@@ -37,13 +39,13 @@ foreach cap 0.47u 2.2u
     alter RESR = $esr
     alter VPROBE acmag=1
     alter IPROBE acmag=0
-    ac dec 40 0.01 100meg
+    ac dec 20 1 100meg
     let vx1 = v(out)
     let ix1 = i(VPROBE)
     set first = $curplot
     alter VPROBE acmag=0
     alter IPROBE acmag=1
-    ac dec 40 0.01 100meg
+    ac dec 20 1 100meg
     let vx1 = {$first}.vx1
     let ix1 = {$first}.ix1
     let vx2 = v(out)

@@ -79,5 +79,17 @@ stays in signoff/pending.
    the rail driver's OLB, still stopped at ss_cold on the 3.3 V rail: the
    same start-up run at 86 us, and the power-up of every bench there except
    the load-step and rail-change benches at 86 us, naming QB, Q3 or Q8A. The
-   slow-rail runs at ss_cold stopped at 0.64 ms. The attempts on this stop
-   are the six above, and the rows stand in signoff/pending.
+   slow-rail runs at ss_cold stopped at 0.64 ms.
+7. The power-up of benches/from_power_up.py now starts every source at its
+   end value and every node at 0 V (uic), so VIN33 crosses no comparator
+   threshold on its way up. Its switching events move into the first 10 us
+   and to the moment the 3.3 V array's gate leaves its off level, and the
+   run costs the same, about 46 s alone at tt. Single-bench runs at ss_cold
+   (`signoff sim signoff/polaris_ldo.toml BENCH --corner ss_cold`) of the
+   noise, supply-rejection, dropout, reverse-current and loop-gain benches,
+   whose ramped power-ups had stopped at 86 us, ran through, and the noise
+   deck at tt gave the same operating point as from the ramped power-up to
+   six digits (VOUT 1.20184 V, 36.942 uVrms). The start-up bench keeps its
+   ramp, since its figures are the ramp's own, and its stops at ss_cold
+   stand: the attempts on them are the six above, and their rows stay in
+   signoff/pending.
