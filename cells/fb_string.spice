@@ -246,46 +246,47 @@ XR221 NTOP_74 NTOP_75 VSS rppd w=1u l=1.25u
 XR222 NTOP_75 SENSE VSS rppd w=1u l=1.25u
 XR223 NTOP_75 SENSE VSS rppd w=1u l=1.25u
 
-* Tap switches carry no DC current. Each one (w=4u l=0.45u) stays under 500 Ohm with the gate at
-* VIN33 and the tap at 0.5 V, so the four in series stay under 2 kOhm with little junction load on FB.
+* Tap switches carry no DC current. Each one (w=6u l=0.45u) stays under 350 Ohm with the gate at
+* VIN33 3.0 V and the tap at 0.5 V, on fast devices at 85 C where the path is highest, so the four
+* in series stay 30 % under the 2 kOhm budget. The tree puts 0.2 to 0.3 pF of its own on FB.
 
 * Select taps by S0
-XM00A TAP0 S0B A0 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM00B TAP1 S0 A0 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM01A TAP2 S0B A1 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM01B TAP3 S0 A1 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM02A TAP4 S0B A2 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM02B TAP5 S0 A2 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM03A TAP6 S0B A3 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM03B TAP7 S0 A3 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM04A TAP8 S0B A4 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM04B TAP9 S0 A4 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM05A TAP10 S0B A5 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM05B TAP11 S0 A5 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM06A TAP12 S0B A6 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM06B TAP13 S0 A6 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM07A TAP14 S0B A7 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM07B TAP15 S0 A7 VSS sg13_hv_nmos w=4u l=0.45u ng=2
+XM00A TAP0 S0B A0 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM00B TAP1 S0 A0 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM01A TAP2 S0B A1 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM01B TAP3 S0 A1 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM02A TAP4 S0B A2 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM02B TAP5 S0 A2 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM03A TAP6 S0B A3 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM03B TAP7 S0 A3 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM04A TAP8 S0B A4 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM04B TAP9 S0 A4 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM05A TAP10 S0B A5 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM05B TAP11 S0 A5 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM06A TAP12 S0B A6 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM06B TAP13 S0 A6 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM07A TAP14 S0B A7 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM07B TAP15 S0 A7 VSS sg13_hv_nmos w=6u l=0.45u ng=2
 
 * Select pairs by S1
-XM10A A0 S1B B0 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM10B A1 S1 B0 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM11A A2 S1B B1 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM11B A3 S1 B1 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM12A A4 S1B B2 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM12B A5 S1 B2 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM13A A6 S1B B3 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM13B A7 S1 B3 VSS sg13_hv_nmos w=4u l=0.45u ng=2
+XM10A A0 S1B B0 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM10B A1 S1 B0 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM11A A2 S1B B1 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM11B A3 S1 B1 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM12A A4 S1B B2 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM12B A5 S1 B2 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM13A A6 S1B B3 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM13B A7 S1 B3 VSS sg13_hv_nmos w=6u l=0.45u ng=2
 
 * Select quads by S2
-XM20A B0 S2B C0 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM20B B1 S2 C0 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM21A B2 S2B C1 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM21B B3 S2 C1 VSS sg13_hv_nmos w=4u l=0.45u ng=2
+XM20A B0 S2B C0 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM20B B1 S2 C0 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM21A B2 S2B C1 VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM21B B3 S2 C1 VSS sg13_hv_nmos w=6u l=0.45u ng=2
 
 * Select halves by S3
-XM30A C0 S3B FB VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XM30B C1 S3 FB VSS sg13_hv_nmos w=4u l=0.45u ng=2
+XM30A C0 S3B FB VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XM30B C1 S3 FB VSS sg13_hv_nmos w=6u l=0.45u ng=2
 
 * Hold the tree nodes on a DC path
 * With valid selects every tree node reaches a tap, but with VIN33 absent all switches are off and

@@ -15,6 +15,8 @@ print v(out) v(fb) v(gate33) v(gate18) v(xamp.y) v(xamp.folda) v(xamp.foldb) v(x
 let iamp33 = -i(vvin33)
 let q18_headroom = v(vin33) - v(xamp.q18)
 echo "vout = $&v(out)"
+echo "bias_ok_v = $&v(bok)"
+echo "vref = $&v(vref)"
 echo "ivin33 = $&iamp33"
 echo "q18_headroom_v = $&q18_headroom"
 

@@ -5,10 +5,16 @@ Error amplifier supply rejection
 * Electronic load, falling to zero at 0 V so the operating point cannot pull OUT below ground
 Bload out 0 i={iload}*v(out)/sqrt(v(out)*v(out) + 4e-4)
 .option method=gear reltol=1e-4
-.save v(out) v(gate33) v(gate18) v(vin33) v(vin18)
+.save v(out) v(gate33) v(gate18) v(vin33) v(vin18) v(bok) v(vref)
 
 .control
 set num_threads=1
+echo "error_amp_psrr: operating point"
+op
+echo "vout = $&v(out)"
+echo "bias_ok_v = $&v(bok)"
+echo "vref = $&v(vref)"
+
 echo "error_amp_psrr: ripple on VIN33"
 ac dec 20 10 10meg
 let r33 = -db(v(out))

@@ -43,6 +43,7 @@ set num_threads=1
 let worst = 0
 let rthmax = 0
 let rswitchmax = 0
+let fpolemin = 1e12
 foreach b3 0 1
   foreach b2 0 1
     foreach b1 0 1
@@ -79,8 +80,22 @@ foreach b3 0 1
         if rth > rthmax
           let rthmax = rth
         end
-        let fpole = 1/(2*pi*rth*4e-12)
+        destroy all
+
+        * Find the FB pole where the string's ratio falls 3 dB below its value at 1 kHz
+        alter VSENSE acmag=1
+        alter IPROBE acmag=0
+        ac dec 20 1k 100meg
+        let hfb = mag(v(FB))
+        meas ac hfb_ref find hfb at=1k
+        let hfb_rel = hfb/hfb_ref
+        meas ac fpole when hfb_rel=0.7071 fall=1
         echo "fb_pole_hz_code$&code = $&fpole"
+        if fpole < fpolemin
+          let fpolemin = fpole
+        end
+        alter VSENSE acmag=0
+        alter IPROBE acmag=1
         destroy all
       end
     end
@@ -89,6 +104,7 @@ end
 echo "ratio_error_worst_pct = $&worst"
 echo "rth_max_ohm = $&rthmax"
 echo "switch_path_max_ohm = $&rswitchmax"
+echo "fb_pole_min_hz = $&fpolemin"
 
 * Check the string current at code 2 (1.2 V)
 let l1 = dvdd_level
