@@ -18,10 +18,12 @@ ROOT = Path(__file__).resolve().parents[1]
 POWER_UP = [".option method=gear maxord=1 reltol=1e-3 abstol=1e-12 chgtol=1e-15", ".param powered=1 tevent=1"]
 
 # A deck of several states (loads, say) takes them all from one power-up. It holds state 1 until
-# .param tcarry and moves to state k at tcarry + (k - 2) * dcarry; each state is written just
-# before the next move, or at the end.
+# .param tcarry and moves to state k at tcarry + (k - 2) * dcarry. Each state is written at the
+# first step after STATE1_AT + (k - 1) * CARRY, 10 us before the next move, so that no pin or load
+# is moving in a state that is written.
 STATE1_AT = 1.5e-3
 CARRY = 0.3e-3
+MOVE_DELAY = 10e-6
 
 FAILURES = ("Timestep too small", "Error", "Transient op started", "aborted")
 
@@ -80,7 +82,7 @@ def run(deck, post=None, states=1):
     title, body, control = split(ROOT / deck)
 
     print(f"from_power_up: power-up of {deck}, {states} state(s)", flush=True)
-    carry = [".param state=1", f".param tcarry={STATE1_AT:g} dcarry={CARRY:g}"]
+    carry = [".param state=1", f".param tcarry={STATE1_AT + MOVE_DELAY:g} dcarry={CARRY:g}"]
     simulate("powerup", assemble(title, body, [*POWER_UP, *carry], power_up_control(states)), folder)
     for state in range(1, states + 1):
         text = (folder / f"powerup{state}.ic").read_text()

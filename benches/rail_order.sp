@@ -15,6 +15,8 @@ Polaris-ldo VIN18 up before VIN33
 VSENSE out sense 0
 RLOAD out 0 {vset/10m}
 
+* Second-order gear with a 1 us cap resolves the 100 us VIN33 ramp and the currents it couples into
+* OUT, and ran through at every corner.
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
