@@ -25,15 +25,27 @@ READ_TEMP = 27
 # conditions of the check
 CODES = {3.3: range(16), 1.8: range(4)}
 RAILS = {3.3: "33", 1.8: "18"}
-LOADS = {1e-4: "light", 1e-2: "heavy"}
+LIGHT = 1e-4
+HEAVY = 1e-2
+LOADS = {LIGHT: "light", HEAVY: "heavy"}
 SPANS = {"cold": -40, "hot": 85}
 
-# steps of the sweeps at each load
-# At 0.1 mA the GATE33-off and GATE18-off senses of the rail driver sit at their threshold, and
-# their nodes swing by volts over a few uA or a few C. With 50 uA or 5 C steps Newton failed there
-# in some mismatch samples at tt, and with 10 uA and 2 C steps the same samples ran through.
-LOAD_STEP = {1e-4: 1e-5, 1e-2: 5e-4}
-TEMP_STEP = {1e-4: 2, 1e-2: 5}
+# electronic load
+# ISET sets the load in decades above 0.1 mA through a piecewise-linear map, 0.005 decade a volt up
+# to 0.32 mA and 0.1 decade a volt above, and load sweeps take 1 V steps. Near 0.1 mA the GATE33-off
+# and GATE18-off senses of the rail driver cross their threshold, and the inverter behind each one
+# swings by 3 V within a step of 1 %. With steps of 0.04 decade throughout, Newton failed at tt
+# nominal, and with 0.02 decade in 8 of 40 samples on the 1.8 V rail.
+LOAD_UNIT = 1e-4
+LOAD_MAP = ((0, 0), (100, 0.5), (105, 1), (115, 2))
+LOAD_STEP = 1
+
+# steps of the temperature sweeps at each load
+# At 0.1 mA the same senses cross their threshold somewhere in the range in many samples, and the
+# inverter behind each one then swings by 3 V within 2 C. With 5 C steps Newton failed there in
+# some mismatch samples at tt, and with 2 C steps at ss_cold. At 10 mA the senses are far from
+# their threshold.
+TEMP_STEP = {LIGHT: 1, HEAVY: 25}
 
 # limits of the bench itself
 REDRAW_LIMIT_PPM = 100
@@ -41,12 +53,16 @@ VOUT_LIMIT_PCT = 1.0
 WORD_MARGIN = 1
 
 # power-up with a rail change
-# The state on the 3.3 V rail is written just before RAIL_SEL rises, and the one on the 1.8 V rail
-# at the end. Each is only a seed for Newton, so neither needs VREF and OUT settled, but every
-# bistable part must be on its operating branch by STATE33_AT at every corner.
-STATE33_AT = 380e-6
-SWITCH_AT = 400e-6
-POWER_UP_END = 550e-6
+# As in the other benches, the power-up starts with every node at 0 V and every source at its end
+# value, and its cost lies in its switching events rather than its length. Bias-ok rises by 100 us
+# at tt and by 150 us at ss. The state on the 3.3 V rail is written at STATE33_AT, RAIL_SEL rises
+# at SWITCH_AT, and the state on the 1.8 V rail is written at the end. Operating points solved
+# from states written between 200 us and 900 us agreed to six digits at tt and ss, so neither
+# state needs VREF or OUT settled.
+STATE33_AT = 240e-6
+SWITCH_AT = 250e-6
+POWER_UP_END = 320e-6
+POWER_UP_STEP = 2e-6
 STATES = {3.3: "state33", 1.8: "state18"}
 
 TITLE = "Polaris-ldo trim reading and check"
@@ -72,12 +88,24 @@ VOUT_LINE = re.compile(rf"^vout ({NUMBER}) ({NUMBER})\s*$")
 SWEEP_LINE = re.compile(rf"^sweep ({NUMBER}) ({NUMBER}) (cold|hot) (temp|out|fb|tap\d+)((?: {NUMBER})+)\s*$")
 KEYWORDS = ("vref", "reading", "vout", "sweep")
 STATE_TIME = re.compile(rf"^\* Recorded at simulation time: ({NUMBER})\s*$", re.MULTILINE)
+STATE_LEVEL = re.compile(rf"^\.ic v\((\S+)\) = ({NUMBER})\s*$", re.MULTILINE)
 
 # Leave the level shifters and the pins out of the nodesets, so that one state seeds every trim word.
 # Newton finds a shifter's one DC solution from its input, but a nodeset of the other word holds its
 # latch on the wrong side, and at tt the operating point then failed gmin and source stepping.
 SHIFTER_NODES = re.compile(r"^\.nodeset v\((?:xdut\.xl\w+\.\S+|xdut\.(?:t\d|s\d)b?|xdut\.(?:enl|rsel)b?"
                            r"|trim\d|pt\d|vsel\d|pv\d|en|pen|rail_sel|prs)\) = .*\n", re.MULTILINE)
+
+# Leave the feedback string and the resistors' thermal nodes out too, since Newton solves them in
+# one step from OUT. In each iteration that holds the nodesets, ngspice clears the matrix row of
+# every nodeset against every node, and with these nodes in, that took two thirds of an operating
+# point's time.
+LINEAR_NODES = re.compile(r"^\.nodeset v\((?:xdut\.xfb\.\S+|\S+\.dt)\) = .*\n", re.MULTILINE)
+
+# nodes of the rail driver's off senses and of the enable gates they drive, and the difference
+# between the two light states above which such a node's half-way value is a poor seed
+SENSE_NODES = re.compile(r"^xdut\.xrd\.(?:d33|g33off|d18|g18off|n33[12]|n18[123])$")
+SENSE_SPLIT = 0.1
 
 
 class BenchError(RuntimeError):
@@ -87,6 +115,15 @@ class BenchError(RuntimeError):
 def target(code):
     """Return the set VOUT of a code."""
     return 1.0 + 0.1 * code
+
+
+def load_level(load):
+    """Return the ISET level of a load current."""
+    decades = math.log10(load / LOAD_UNIT)
+    for (low, low_decades), (high, high_decades) in zip(LOAD_MAP, LOAD_MAP[1:]):
+        if low_decades - 1e-9 <= decades <= high_decades + 1e-9:
+            return round(low + (high - low) * (decades - low_decades) / (high_decades - low_decades), 9)
+    raise BenchError(f"load {load:g} A is outside the map of ISET")
 
 
 def circuit(header, netlist):
@@ -99,10 +136,11 @@ def circuit(header, netlist):
         f".temp {READ_TEMP}",
         f".param rail={READ_RAIL} code={READ_CODE} trim={NOMINAL_WORD}",
         "",
-        "* electronic load set by the voltage of iset, falling to zero at 0 V",
+        "* electronic load set in decades by ISET, falling to zero at 0 V",
         "VSENSE out sense 0",
-        f"VISET iset 0 dc {READ_LOAD:g}",
-        "BLOAD out 0 i=v(iset)*v(out)/sqrt(v(out)*v(out) + 4e-4)",
+        f"VISET iset 0 dc {load_level(READ_LOAD):g}",
+        f"BLOAD out 0 i={LOAD_UNIT:g}*pow(10, pwl(v(iset), {', '.join(f'{level:g}, {decades:g}' for level, decades in LOAD_MAP)}))"
+        "*v(out)/sqrt(v(out)*v(out) + 4e-4)",
     ]
 
 
@@ -150,7 +188,7 @@ def temperature_sweep(span, load):
 def power_up_control():
     """Return the control lines of the power-up, which writes one state before and one after the rail change."""
     return ["set num_threads=1", "save v(out)", f"stop when time > {STATE33_AT:g}",
-            f"tran 10u {POWER_UP_END:g}", f"wrnodev {STATES[3.3]}.ic",
+            f"tran {POWER_UP_STEP:g} {POWER_UP_END:g} uic", f"wrnodev {STATES[3.3]}.ic",
 
             # Clear the stop, or the run stops again at its next step.
             "delete all", "resume", f"wrnodev {STATES[1.8]}.ic"]
@@ -163,7 +201,7 @@ def power_up_tail():
 
 def reference(label, rail, load, dvdd):
     """Return the lines that solve the reading word on a rail at a load and echo VREF."""
-    return [*alter_pins(rail, READ_CODE, NOMINAL_WORD, dvdd), f"alter VISET dc = {load:g}",
+    return [*alter_pins(rail, READ_CODE, NOMINAL_WORD, dvdd), f"alter VISET dc = {load_level(load):g}",
             "op", "let vref = v(xdut.vref)", f'echo "vref {label} $&vref"']
 
 
@@ -173,43 +211,59 @@ def read_control(dvdd):
             "let vout = v(out)", 'echo "reading $&vout"']
 
 
-def loads_control(rail, word, dvdd):
-    """Return the control lines that set the trim word on a rail and follow it to each load of the check."""
-    lines = ["set num_threads=1", "save v(out) v(xdut.vref)", *reference(f"loads{RAILS[rail]}", rail, READ_LOAD, dvdd),
-             *alter_pins(rail, READ_CODE, word, dvdd), "op", "let vout = v(out)", f'echo "vout {rail} $&vout"']
-
-    # Follow the solution to each load and write it as that load's seed. The GATE33-off sense of the
-    # rail driver sits at its threshold near 0.1 mA, and Newton from the 1 mA state fails there.
-    for load, name in LOADS.items():
-        step = math.copysign(LOAD_STEP[load], load - READ_LOAD)
-        lines += [f"dc VISET {READ_LOAD:g} {load:g} {step:g}", f"wrnodev {load_state(rail, name)}.ic"]
-    return lines
+def saved(rail):
+    """Return the save line of a check pass on a rail."""
+    return f"save v(out) v(xdut.vref) {FB} {' '.join(TAP.format(code=code) for code in CODES[rail])}"
 
 
-def check_control(rail, load, word, dvdd):
-    """Return the control lines of the check pass on one rail at one load."""
-    taps = [TAP.format(code=code) for code in CODES[rail]]
-    lines = ["set num_threads=1", f"save v(out) v(xdut.vref) {FB} {' '.join(taps)}",
-             *reference(check_name(rail, load), rail, load, dvdd), *alter_pins(rail, READ_CODE, word, dvdd)]
-
-    # sweep temperature, keeping every tap for the codes
+def sweep_lines(rail, load):
+    """Return the temperature sweeps of a rail at the present load, echoing every tap for the codes."""
+    lines = []
     for span in SPANS:
         head = f"echo sweep {rail} {load:g} {span}"
         lines += [temperature_sweep(span, load), 'let swept = "temp-sweep"', f"{head} temp $&swept",
                   "let swept = v(out)", f"{head} out $&swept", f"let swept = {FB}", f"{head} fb $&swept"]
-        for code, tap in zip(CODES[rail], taps):
-            lines += [f"let swept = {tap}", f"{head} tap{code} $&swept"]
+        for code in CODES[rail]:
+            lines += [f"let swept = {TAP.format(code=code)}", f"{head} tap{code} $&swept"]
     return lines
 
 
-def load_state(rail, name):
-    """Return the name of the state file of a rail at a load."""
-    return f"{STATES[rail]}_{name}"
+def load_sweep(start, stop):
+    """Return a dc sweep of ISET between two loads in steps of at most LOAD_STEP."""
+    steps = math.ceil(abs(load_level(stop) - load_level(start)) / LOAD_STEP - 1e-9)
+    step = (load_level(stop) - load_level(start)) / steps
+    return f"dc VISET {load_level(start):g} {load_level(stop) + 1e-6 * step!r} {step!r}"
 
 
-def check_name(rail, load):
+def heavy_control(rail, word, dvdd):
+    """Return the control lines that follow both words to 0.1 mA on a rail and check the trim word at 10 mA."""
+    # Follow the load down from the reading point at the reading word, then at the trim word, since
+    # an operating point at 0.1 mA from the 1 mA state failed in some samples. The first point of
+    # each sweep is the reading point, and the last points seed the light pass.
+    lines = ["set num_threads=1", saved(rail),
+             *alter_pins(rail, READ_CODE, NOMINAL_WORD, dvdd), load_sweep(READ_LOAD, LIGHT),
+             "let vref = v(xdut.vref)[0]", f'echo "vref {pass_name(rail, HEAVY)} $&vref"',
+             f"wrnodev {light_state(rail, 'reading')}.ic",
+             *alter_pins(rail, READ_CODE, word, dvdd), load_sweep(READ_LOAD, LIGHT),
+             "let vout = v(out)[0]", f'echo "vout {rail} $&vout"', f"wrnodev {light_state(rail, 'trimmed')}.ic"]
+
+    return [*lines, f"alter VISET dc = {load_level(HEAVY):g}", *sweep_lines(rail, HEAVY)]
+
+
+def light_control(rail, word, dvdd):
+    """Return the control lines of the check at 0.1 mA from the states that the heavy pass wrote."""
+    return ["set num_threads=1", saved(rail), *reference(pass_name(rail, LIGHT), rail, LIGHT, dvdd),
+            *alter_pins(rail, READ_CODE, word, dvdd), *sweep_lines(rail, LIGHT)]
+
+
+def light_state(rail, seed):
+    """Return the name of a state file of a rail at 0.1 mA, at the reading or the trimmed word."""
+    return f"{STATES[rail]}_{seed}"
+
+
+def pass_name(rail, load):
     """Return the name of the check pass, and its VREF label, of a rail at a load."""
-    return f"check{RAILS[rail]}{LOADS[load]}"
+    return f"{LOADS[load]}{RAILS[rail]}"
 
 
 def failure(text):
@@ -321,18 +375,48 @@ def simulate(name, text, workdir):
     return "".join(lines)
 
 
-def nodesets(state, low, high, workdir):
-    """Turn a written state into a nodeset file, checking the time or sweep value at which it was written."""
+def state_values(state, low, high, workdir):
+    """Return the node voltages of a written state, checking the time or load level at which it was written."""
     text = (workdir / f"{state}.ic").read_text()
     found = STATE_TIME.search(text)
-    if not found or ".ic v(out)" not in text:
+    values = {node: float(value) for node, value in STATE_LEVEL.findall(text)}
+    if not found or "out" not in values:
         raise BenchError(f"{state}: no recording time or no v(out) in the state file")
     written = float(found.group(1))
-    if not low * (1 - 1e-6) <= written <= high * (1 + 1e-6):
+    if not low - 1e-6 * abs(low) - 1e-9 <= written <= high + 1e-6 * abs(high) + 1e-9:
         raise BenchError(f"{state}: written at {written:g}, expected from {low:g} to {high:g}")
-    path = workdir / f"{state}.nodeset"
-    path.write_text(SHIFTER_NODES.sub("", re.sub(r"^\.ic ", ".nodeset ", text, flags=re.MULTILINE)))
+
+    # Fail on a state whose bias-ok is low, since Newton would keep the regulator dead from it.
+    if values.get("xdut.bok", 0) < 0.5 * values.get("vin33", 0):
+        raise BenchError(f"{state}: bias-ok is low in the state written at {written:g}")
+    return values
+
+
+def write_nodesets(name, values, workdir):
+    """Write node voltages as a nodeset file and return its name."""
+    text = "".join(f".nodeset v({node}) = {value:.6g}\n" for node, value in values.items())
+    path = workdir / f"{name}.nodeset"
+    path.write_text(LINEAR_NODES.sub("", SHIFTER_NODES.sub("", text)))
     return path.name
+
+
+def nodesets(state, low, high, workdir):
+    """Turn a written state into a nodeset file."""
+    return write_nodesets(state, state_values(state, low, high, workdir), workdir)
+
+
+def light_nodesets(rail, workdir):
+    """Return the nodeset file of the light pass, half-way between the states at the reading and the trim word."""
+    # Seed both of the light pass's operating points from half-way. At 0.1 mA an operating point
+    # from the state of the other word failed 14 words away, and one at 1 mA from the state at
+    # 0.1 mA failed at the next word. Leave out a sense node that differs between the two words,
+    # since it sits in its steep part, where a half-way nodeset stopped an operating point. Newton
+    # finds it from the gate it senses. A sense node that sits at a rail in both states is kept, as
+    # leaving it out stopped another.
+    reading, trimmed = (state_values(light_state(rail, seed), 0, 0, workdir) for seed in ("reading", "trimmed"))
+    half_way = {node: (value + trimmed[node]) / 2 for node, value in reading.items()
+                if not (SENSE_NODES.match(node) and abs(value - trimmed[node]) > SENSE_SPLIT)}
+    return write_nodesets(f"{STATES[rail]}_light", half_way, workdir)
 
 
 def power_up(lines, workdir):
@@ -351,29 +435,34 @@ def read(lines, seeds, dvdd, workdir):
     return vrefs, readings[0]
 
 
-def follow_loads(lines, seed, rail, word, dvdd, workdir):
-    """Return the VREF value, the trimmed VOUT at the reading point and a nodeset file for each load of a rail."""
-    name = f"loads{RAILS[rail]}"
-    text = simulate(name, deck(lines, loads_control(rail, word, dvdd), [f".include {seed}"]), workdir)
-    vrefs, readings, vouts, sweeps = parse(text)
-    if [found for found, _ in vrefs] != [name] or [found for found, _ in vouts] != [rail] or readings or sweeps:
-        raise BenchError(f"{name}: expected one VREF and one VOUT, got {len(vrefs)} and {len(vouts)}")
-    seeds = {load: nodesets(load_state(rail, label), load, load, workdir) for load, label in LOADS.items()}
-    return vrefs, vouts[0][1], seeds
-
-
-def check(lines, seed, rail, load, word, dvdd, workdir):
-    """Return the VREF value and the sweep pairs of one rail at one load."""
-    name = check_name(rail, load)
-    text = simulate(name, deck(lines, check_control(rail, load, word, dvdd), [f".include {seed}"]), workdir)
-    vrefs, readings, vouts, sweeps = parse(text)
-    if [found for found, _ in vrefs] != [name] or readings or vouts:
-        raise BenchError(f"{name}: expected one VREF and nothing else but sweeps")
+def check_sweeps(name, rail, load, sweeps):
+    """Return the sweep pairs of a pass that checked one rail at one load."""
     expected = {(rail, load, span, vector) for span in SPANS
                 for vector in ("temp", "out", "fb", *(f"tap{code}" for code in CODES[rail]))}
     if extra := set(sweeps) - expected:
         raise BenchError(f"{name}: vectors of another rail, load or code: {sorted(extra)}")
-    return vrefs, sweep_pairs(rail, load, sweeps)
+    return sweep_pairs(rail, load, sweeps)
+
+
+def heavy(lines, seed, rail, word, dvdd, workdir):
+    """Return the VREF value, the trimmed VOUT at the reading point, the pairs at 10 mA and the seed at 0.1 mA."""
+    name = pass_name(rail, HEAVY)
+    text = simulate(name, deck(lines, heavy_control(rail, word, dvdd), [f".include {seed}"]), workdir)
+    vrefs, readings, vouts, sweeps = parse(text)
+    if [found for found, _ in vrefs] != [name] or [found for found, _ in vouts] != [rail] or readings:
+        raise BenchError(f"{name}: expected one VREF and one VOUT, got {len(vrefs)} and {len(vouts)}")
+    pairs = check_sweeps(name, rail, HEAVY, sweeps)
+    return vrefs, vouts[0][1], pairs, light_nodesets(rail, workdir)
+
+
+def light(lines, seed, rail, word, dvdd, workdir):
+    """Return the VREF value and the pairs of one rail at 0.1 mA."""
+    name = pass_name(rail, LIGHT)
+    text = simulate(name, deck(lines, light_control(rail, word, dvdd), [f".include {seed}"]), workdir)
+    vrefs, readings, vouts, sweeps = parse(text)
+    if [found for found, _ in vrefs] != [name] or readings or vouts:
+        raise BenchError(f"{name}: expected one VREF and nothing else but sweeps")
+    return vrefs, check_sweeps(name, rail, LIGHT, sweeps)
 
 
 def summary(measured, word, vrefs, trimmed, pairs):
@@ -425,16 +514,17 @@ def main():
     # check every code of each rail with the trim word
     trimmed, pairs = {}, []
     for rail, codes in CODES.items():
-        print(f"accuracy: word {word} on the {rail} V rail, following the load to {' and '.join(map(str, LOADS))} A",
+        print(f"accuracy: word {word} on the {rail} V rail, the load followed to {LIGHT:g} A at words "
+              f"{NOMINAL_WORD} and {word}, {len(codes)} codes at {HEAVY:g} A from {SPANS['cold']} to {SPANS['hot']} C",
               flush=True)
-        found, trimmed[rail], load_seeds = follow_loads(lines, seeds[rail], rail, word, dvdd, workdir)
+        found, trimmed[rail], heavy_pairs, seed = heavy(lines, seeds[rail], rail, word, dvdd, workdir)
         vrefs += found
-        for load, seed in load_seeds.items():
-            print(f"accuracy: checking {len(codes)} codes on the {rail} V rail at {load:g} A from "
-                  f"{SPANS['cold']} to {SPANS['hot']} C", flush=True)
-            found, load_pairs = check(lines, seed, rail, load, word, dvdd, workdir)
-            vrefs += found
-            pairs += load_pairs
+        pairs += heavy_pairs
+        print(f"accuracy: {len(codes)} codes on the {rail} V rail at {LIGHT:g} A from "
+              f"{SPANS['cold']} to {SPANS['hot']} C", flush=True)
+        found, light_pairs = light(lines, seed, rail, word, dvdd, workdir)
+        vrefs += found
+        pairs += light_pairs
 
     figures = summary(measured, word, vrefs, trimmed, pairs)
     _, (rail, code, load, temp) = worst(pairs)

@@ -9,19 +9,37 @@ How the bench gets its states
 -----------------------------
 
 The power-up runs at the reading point: 3.3 V rail, code 2 (1.2 V), trim word
-16, 1 mA and 27 C. It uses first-order gear and the loose tolerances of the
-other power-ups, since only its states are used. RAIL_SEL rises at 400 us in
-the same transient. The run stops at 380 us and writes the 3.3 V-rail state
-with ``wrnodev``, then resumes to 550 us and writes the 1.8 V-rail state. The
-stop must be cleared with ``delete all`` before ``resume``, or ngspice 45
-stops again at the next time step. Each state file is checked for the time at
-which it was written and turned into ``.nodeset`` lines. The level shifters and
-the pins are left out of the nodesets, so that one state seeds both the reading
-word and the trim word.
+16, 1 mA and 27 C. It starts as the power-up of the other benches does, with
+every source at its end value and every node at 0 V (``uic``), first-order gear,
+the loose tolerances of that power-up and a 2 us step cap. Bias-ok rises by
+100 us at tt and by 150 us at ss. The run stops at 240 us and writes the 3.3 V
+rail state with ``wrnodev``, RAIL_SEL rises at 250 us, and the run writes the
+1.8 V-rail state at 320 us. The stop must be cleared with ``delete all`` before
+``resume``, or ngspice 45 stops again at the next time step. Each state file
+is checked for the time at which it was written and for bias-ok high, and is
+turned into ``.nodeset`` lines.
 
-The passes that follow are listed below. Every pass prints VREF at 27 C at the
-reading word, and the bench fails when the values of one sample differ by more
-than 100 ppm.
+The power-up's cost lies in its switching events, not in its length. In a
+power-up at tt (sample 4) run by hand, the first 0.1 us took 14 s, the rise of
+bias-ok and the enables from 95 to 110 us took 14 s, and the rail change took
+12.5 s, against 0.3 s for each further 100 us of steady state. Operating
+points on the 3.3 V rail solved from states written at 200, 300, 450, 600 and
+900 us agreed to six digits at tt (sample 4) and at ss nominal, with the same
+number of iterations, so neither state needs VREF or OUT settled.
+
+The level shifters and the pins are left out of the nodesets, so that one state
+seeds both the reading word and the trim word. The feedback string and the
+thermal nodes of the resistors are left out too, since Newton solves them in
+one step from OUT. In each iteration that holds the nodesets, ngspice clears
+the matrix row of every nodeset against every node. With these nodes in, that
+took two thirds of an operating point's time, and an operating point took
+2.7 s instead of 1.1 s.
+
+Passes
+------
+
+Every pass prints VREF at 27 C at the reading word, and the bench fails when
+the values of one sample differ by more than 100 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -31,33 +49,49 @@ than 100 ppm.
      - What it does
    * - read
      - 3.3 V-rail state
-     - Reads VOUT at the reading point. The trim procedure turns it into the
-       trim word.
-   * - loads33, loads18
+     - Prints VREF and VOUT at the reading point. The trim procedure turns
+       VOUT into the trim word.
+   * - heavy33, heavy18
      - that rail's state
-     - Sets the trim word, prints VOUT at the reading point, and follows the
-       solution by DC sweeps of the load to 0.1 mA and to 10 mA. The last
-       point of each sweep is written as a state.
-   * - check33light and three more
-     - that rail and load's state
-     - Sets the trim word and sweeps the temperature from 27 C to -40 C and
-       to 85 C.
+     - Follows the load from 1 mA down to 0.1 mA, first at the reading word
+       and then at the trim word. The first point of each sweep is the reading
+       point, which gives VREF at the reading word and the trimmed VOUT, and
+       the last points are written as states. Then sweeps temperature at
+       10 mA with the trim word.
+   * - light33, light18
+     - half-way between that rail's two states at 0.1 mA
+     - Prints VREF at the reading word at 0.1 mA, then sweeps temperature at
+       0.1 mA with the trim word.
 
-The DC sweeps take smaller steps at 0.1 mA than at 10 mA, for the reason given
-under the failures below.
+The light pass starts from half-way because its two kinds of operating point
+need different seeds. At 0.1 mA an operating point at the reading word failed
+from the state of a trim word 14 words away, and one at 1 mA failed from the
+0.1 mA state one word away. A node of the rail driver's off senses whose two
+states differ by more than 0.1 V is left out of these seeds, and Newton finds
+it from the gate it senses. Such a node sits in its steep part, where a
+half-way seed stopped an operating point.
+
+Each temperature sweep runs from 27 C to -40 C and from 27 C to 85 C. The steps are small
+at 0.1 mA, where the rail driver's off senses cross their threshold (see the
+note on those senses).
 
 .. list-table::
    :header-rows: 1
 
-   * - Load
-     - Step of the load sweep
-     - Step of the temperature sweeps
-   * - 0.1 mA
-     - 10 uA
-     - 2 C or less
-   * - 10 mA
-     - 0.5 mA
-     - 5 C or less
+   * - Sweep
+     - Step
+   * - Load, 1 mA to 0.32 mA
+     - 0.1 decade
+   * - Load, 0.32 mA to 0.1 mA
+     - 0.005 decade (1.2 %)
+   * - Temperature at 0.1 mA
+     - 1 C or less
+   * - Temperature at 10 mA
+     - 22.3 C and 19.3 C
+
+The electronic load takes its level from ISET through a piecewise-linear map
+in decades above 0.1 mA, so that a load sweep in equal steps of ISET has these
+steps.
 
 VOUT at every valid code comes from the taps of the feedback string in the
 same solution. The loop holds FB at the same level at every code, so VOUT at
@@ -118,54 +152,30 @@ cells no direct point at code 15 was found (see the failures below).
 Runs through signoff
 --------------------
 
-The bench was run through ``signoff sim`` at tt for the nominal sample and
-mismatch samples 1 to 4 on two cores, in 12.7 core-minutes (about 2.5 a run on
-a shared machine), and at ss_cold and ff_hot with 5 C steps at both loads, in
-3.6 core-minutes. Sample 4 gave no figure: its check pass on the 1.8 V rail at
-0.1 mA reported a singular matrix at internal nodes of two feedback-string
-resistors (xr216 and xr217) and started gmin stepping. Its trim word is 2, 14
-words from the nodesets of its VREF operating point. Row accuracy therefore
-stays unmeasured.
+The runs below were made on the present cells with the bench as described
+here. Three runs went in parallel, with other work on the machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - err_pct
-     - untrimmed_pct
+     - err_pct (%)
+     - untrimmed_pct (%)
      - trim_word
      - redraw_ppm
-     - vout_err_pct (3.3 V, 1.8 V)
+     - vout_err_pct (%)
+   * - tt, 40 mismatch samples
+     - 0.664 worst (sample 5), 35 samples
+     - 0.101 to 3.811
+     - 2 to 30
+     - 0
+     - 0.171 worst
    * - tt nominal
-     - 0.282
+     - 0.281
      - 0.156
      - 15
      - 0
      - 0.119, 0.118
-   * - tt sample 1
-     - 0.345
-     - 0.865
-     - 13
-     - 0
-     - 0.042, 0.043
-   * - tt sample 2
-     - 0.251
-     - 0.214
-     - 15
-     - 0
-     - 0.062, 0.062
-   * - tt sample 3
-     - 0.384
-     - 2.028
-     - 23
-     - 0
-     - 0.092, 0.091
-   * - tt sample 4
-     - none
-     - none
-     - 2
-     - none
-     - none
    * - ss_cold nominal
      - 0.099
      - 0.600
@@ -173,11 +183,21 @@ stays unmeasured.
      - 0
      - 0.038, 0.038
    * - ff_hot nominal
-     - 0.251
+     - 0.249
      - 0.102
      - 16
      - 0
      - 0.102, 0.102
+
+The trim words of all 40 readings span 2 to 30, so each sample keeps at least
+one word at each end. Five samples gave no figure, each at the rail driver's
+GATE18-off sense at 0.1 mA: samples 2, 3, 10 and 15 (trim words 15, 23, 15 and
+8) in the load sweep of heavy18, and sample 17 (word 12) at the first
+operating point of light18. In every case ngspice started gmin stepping.
+
+The 40 samples took 66.9 core-minutes, measured as the wall time of their run
+folders, or 1.70 core-minutes for a sample that ran through. The power-up took
+56 to 93 s of a run, and the five DC passes 28 to 42 s.
 
 Failures met
 ------------
@@ -198,34 +218,48 @@ sample 1, 3.3 V rail, 1 mA, first-order gear). It was not run again with other
 settings. An operating point at code 15 from the code-7 state failed gmin
 stepping.
 
-An operating point at 0.1 mA from the 1 mA nodesets failed gmin and source
-stepping at tt, sample 1. The GATE33-off sense of the rail driver sits at its
-threshold near 0.1 mA on the 3.3 V rail: its node D33 is at 1.60 V and G33OFF
-at 0.47 V, against 3.29 V and 0 V at 1 mA. The sense reads the array off below
-125 uA, and at 0.1 mA the array carries the load and the string current,
-which is close to that. This is why the loads passes follow the load by DC
-sweeps and write a state for each load.
+In sample 1 at tt the first operating point at the trim word (13) failed when
+the level shifters were in the nodesets, even when seeded from the exact
+solution at word 16. The shifter's input transistors overpower its
+cross-coupled pair, so its DC solution follows its input, but a nodeset of the
+other word holds the latch on the wrong side. With the shifters left out it
+converged at both words.
 
-In the first signoff run at tt with four mismatch samples, all four failed
-gmin stepping. In sample 1 the first operating point at the trim word (13)
-failed in the loads pass, and it still failed when seeded from the exact
-solution at word 16. With the nodesets of the level shifters moved to the states of
-word 13 it converged, and with those nodesets left out it converged at both
-words. The shifter's input transistors overpower its cross-coupled pair, so
-its DC solution follows its input, but a nodeset of the other word holds the
-latch on the wrong side.
+An earlier form of the bench wrote a state at each load and printed VREF in
+each check pass from an operating point at the reading word and the check's
+load. At tt, sample 4 (trim word 2) then failed in the 1.8 V-rail check at
+0.1 mA: the operating point at word 16, 14 words from its nodesets, reported a
+singular matrix at internal nodes of two feedback-string resistors (xr216 and
+xr217) and started gmin stepping. Solving that VREF at 1 mA instead failed at
+tt nominal on the 1.8 V rail, one word away. Both failures and the step sizes
+come from the rail driver's off senses, which sit at their threshold at
+0.1 mA. The note on those senses lists the cases and the bench's fix.
 
-With 22 C steps, and again with 11 C steps, the cold temperature sweep at
-0.1 mA fell back to gmin stepping at tt, sample 1, while D33 swung from 1.6 V
-to 3.0 V across the span. It ran through with 5 C steps. In the second signoff
-run at tt, with the level shifters out of the nodesets, one sample failed in
-the load sweep to 0.1 mA with 50 uA steps, one in the same sweep on the 1.8 V
-rail, and one in the cold sweep at 0.1 mA with 5 C steps. With 10 uA and 2 C
-steps the two 3.3 V-rail cases ran through.
+After the power-up of the other benches changed to start from 0 V with every
+source at its end value, the bench's own power-up without ``uic`` started with
+a transient operating point. It now uses ``uic`` and the same 2 us cap, and
+its 10 us cap, a difference noted before, is gone.
+
+The first run of 40 samples, with the load followed down in steps of
+0.02 decade throughout and every node of the off senses in the light pass's
+seeds, gave no figure for 9 samples: 8 in the load sweep of heavy18 and one
+at the first operating point of light18. In one of them (sample 8) G18OFF
+rose from 0.03 V to 3.07 V within a load step of 1.2 % near 0.11 mA, and the
+sweep ran through in steps of 0.005 decade. Samples 2 and 3 ran through in
+that run and failed in the next one, so the finer steps lower the rate of
+these failures but do not remove them.
+
+Nested DC sweeps, which would have carried the state from 1 mA to 0.1 mA at
+each temperature in one sweep, failed in all eight cases of tt samples 1 to 4
+on both rails. They failed where the inner sweep restarts, even when it
+started and ended at the same load so that only the temperature changed by
+22 C. A temperature sweep in plain steps of 20 C at 10 mA runs through, so
+the restart itself, not the step, defeats Newton. Operating points at -40 C
+and 10 mA seeded from the 27 C state failed as well.
 
 ngspice ends a DC sweep once the sum of its steps passes the end by more than
 about 2e-13, so 34 steps of -67/34 C lost the point at -40 C. The bench sets
-the end a millionth of a step past the span, and fails on a sweep with a point
-missing.
+the end of every sweep a millionth of a step past its last point, and fails on
+a sweep with a point missing.
 
 The bench itself met no "timestep too small" in these runs.
