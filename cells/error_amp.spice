@@ -19,7 +19,9 @@ XMB1 pb0 nb VSS VSS sg13_hv_nmos w=7.5u l=24u ng=1
 * 0.1 uA per square keeps every PMOS source in weak inversion for headroom
 XMB2 pb0 pb0 VIN33 VIN33 sg13_hv_pmos w=50u l=2u ng=2
 * 56 MOhm with 55 pF to the rail, the same corners as the NMOS line
-XRF2 pb0 pb VSS rhigh w=0.5u l=541u b=31
+* Draw it over an n-well on VIN33, its body terminal. Over the substrate its 0.8 pF at the pb end
+* left pb 1.7 % short of the VIN33 ripple, and the VIN33 rejection at fast_hot_low fell to 49 dB.
+XRF2 pb0 pb VIN33 rhigh w=0.5u l=541u b=31
 XCF2 pb VIN33 cap_cmim w=191u l=191u
 * Minimum size, only charges the filter capacitor
 XSB3 pb0 EN33 pbyp VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
@@ -147,17 +149,33 @@ XSQ18B qg18 EN18 VIN33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
 * Parks the replica node on VIN18 so the follower is off and no body diode conducts
 XSX18 q18 EN18B VIN18 VSS sg13_hv_nmos w=2u l=0.5u ng=1
 
+* Release the replica's p-well from VIN18 while the path is off
+* With the p-well on VIN18 and VIN33 absent, VIN18 fed 0.4 to 0.8 mA into VIN33 through the
+* p-well's diode to q18 and the drain diode of XMQ18. The switch carries no DC current, so q18
+* keeps its level and rejection. Its gate runs on VHIGH to stay high while VIN33 is absent.
+* Minimum inverter, it drives only the switch gate
+XSC18P cut18 EN18 VHIGH VHIGH sg13_hv_pmos w=1u l=0.5u ng=1
+XSC18N cut18 EN18 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+* Minimum size, only charges the p-well
+XSW18 pwell18 cut18 VIN18 VIN18 sg13_hv_pmos w=2u l=0.5u ng=1
+
 * Gate drive of the 1.8 V path
 * 12 uA, weak inversion leaves the node 0.15 V below VIN33
 XMQ18 q18 qg18 VIN33 VIN33 sg13_hv_pmos w=240u l=2u ng=12
 * Replica of the follower
-XMR18 q18 q18 VIN18 VIN18 sg13_hv_nmos w=25u l=0.5u ng=5
+XMR18 q18 q18 VIN18 pwell18 sg13_hv_nmos w=25u l=0.5u ng=5
+* Isolated p-well of the replica, 12 x 10 um estimated around the device
+* Its ring is on VHIGH, never on VIN33, which would take the p-well's current while VIN33 is
+* absent. With the ring on VIN18 the power-up at fast_hot_low stopped at 1.3 ps.
+XIR18 pwell18 VHIGH VSS isolbox w=12u l=10u
 * Gain resistor, same segment as XR33A
 XR18 q18 x18 VSS rppd w=0.5u l=96u b=11
 * Follower, gm of 0.2 mS puts the GATE18 pole near 5 MHz
 * Drain on VHIGH, the higher of VIN33 and VMAX18 from rail_driver. On VIN33 the body diode to the
 * drain held GATE18 near 0.56 V while VIN33 was absent, and the 1.8 V array drove OUT from VIN18.
 XMF18 VHIGH x18 GATE18 GATE18 sg13_hv_nmos w=25u l=0.5u ng=5
+* Isolated p-well of the follower, the same estimate, ring on VHIGH at the top of the GATE18 swing
+XIF18 GATE18 VHIGH VSS isolbox w=12u l=10u
 * 30 uA follower sink, so the gate slews down from its off level at VHIGH within about 1 us of
 * the enable at ss_cold. At 10 uA the gap in a change to the 1.8 V rail dipped VOUT by 34 mV.
 * Its gate stays on the bias line and a switch on the drain side enables it. A switch on its gate

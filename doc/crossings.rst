@@ -317,10 +317,14 @@ Missed rows
 -----------
 
 The rejection of VIN33 through the reference and amplifier on the 1.8 V array
-is 49.1 dB at fast_hot_low, against its block budget of 50 dB. The
-amplifier's own VIN33 path dominates there (see the failure note on the VIN33
-rejection of the amplifier at fast_hot_low). This crossing had no regulating
-figure before the fixture was powered up.
+was 49.1 dB at fast_hot_low in that run, against its block budget of 50 dB.
+The amplifier's bias line pb followed only 0.983 of the VIN33 ripple, because
+its filter resistor loaded it to VSS (see the failure note on the VIN33
+rejection of the amplifier at fast_hot_low). With that resistor drawn over an
+n-well on VIN33, single-bench runs of ``error_amp_psrr`` at each crossing on
+2026-12-25 gave 54.6 to 61.3 dB on the 1.8 V array, lowest at r8, and 62.6 to
+73.8 dB on the 3.3 V array. The whole crossings configuration has not been run
+again since that change.
 
 Feedback string
 ---------------

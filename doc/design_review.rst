@@ -223,9 +223,10 @@ fault found there with its fix and the row, bench or run that now covers it.
        enable, both bias currents, VMAX18 and VHIGH. The block benches take
        their pins through real level shifters, and the rail-driver threshold
        bench runs on real bandgap and start-up cells. The amplifier fixture
-       still stands a model in for the VMAX18 selector, because with the real
-       rail_driver its operating point fell into the bandgap's dead state.
-       That stands in signoff/pending.
+       runs on the real bandgap, start-up cell and rail_driver, and its loop
+       and rejection benches solve their operating point from a power-up
+       (see the note on the amplifier fixture's power-up). In the crossings
+       run of 2026-12-25 every loop-gain and rejection run regulated.
    * - R18
      - The PMOS bias-line filter of the amplifier sat near 500 Hz, and some
        size comments of the bandgap disagreed with the devices.
