@@ -4,38 +4,30 @@ Polaris-ldo loop gain by Tian probe
 .include cells/pass_array_18.spice
 .include benches/lib/harness.spice
 
-* States come in pairs of one code: 10 mA then 0.1 mA, 0.1 mA then 10 mA, and so on, so that each
-* move of the power-up changes one thing. The code of a pair is codebase + codestep times its
-* index, codebase being the top or bottom code of the rail unless the row sets it.
-.param state=1 tcarry=1 dcarry=1 codestep=0
+* top or bottom code of the rail, or a code that the row sets
 .param codebase={top > 0.5 ? (rail < 2.5 ? 3 : 15) : 0}
-.param code={codebase + codestep*floor((state - 1)/2)}
-.param vset={1 + 0.1*code}
-.param code_end={codebase + codestep} tcode={tcarry + dcarry}
-.param code_end2={codebase + 2*codestep} tcode2={tcarry + 3*dcarry}
+.param code={codebase} vset={1 + 0.1*code}
 
-* electronic load, 10 mA in states 1, 4 and 5 and 0.1 mA in states 2, 3 and 6, down to 0.1 V and
-* falling to zero at 0 V so that the power-up cannot pull OUT below ground
-* The power-up holds state 1 and moves on at tcarry + (k - 2) dcarry, each move over 1 us, so that
-* every state comes from one power-up: an operating point at 0.1 mA from the 10 mA state alone fell
-* into the bandgap's dead state.
-.param heavy=1e-2 light=1e-4
-.param load={floor(state/2) - 2*floor(state/4) > 0.5 ? light : heavy}
-.param t2={tcarry} t4={tcarry + 2*dcarry} t6={tcarry + 4*dcarry}
-BLOAD out 0 i=({load} + ({light} - {heavy})*(max(0, min(1, (time - {t2})*1e6)) - max(0, min(1, (time - {t4})*1e6))
-+ + max(0, min(1, (time - {t6})*1e6))))*v(out)/sqrt(v(out)*v(out) + 4e-4)
+* electronic load, 10 mA in state 1 and 0.1 mA in state 2, down to 0.1 V and falling to zero at 0 V
+* so that the power-up cannot pull OUT below ground
+* The power-up holds state 1 and moves to state 2 at tcarry, in 1 us, so that both loads come from
+* one power-up: an operating point at 0.1 mA from the 10 mA state alone fell into the bandgap's dead
+* state. The move is a pwl source, whose corners are breakpoints of the transient.
+.param state=1 tcarry=1 heavy=1e-2 light=1e-4
+.param load={state > 1.5 ? light : heavy}
+BLOAD out 0 i={load}*v(out)/sqrt(v(out)*v(out) + 4e-4)
+IMOVE out 0 dc 0 pwl(0 0 {tcarry} 0 {tcarry + 1u} {light - heavy})
 
 * probe between OUT and SENSE
 VPROBE out sense dc 0 ac 1
 IPROBE 0 out dc 0 ac 0
 
-.csparam vset={vset} load={load} code={code}
+.csparam vset={vset} load={load}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set loadname = "$&load"
-set codename = "$&code"
 
 * every capacitor and ESR case at this load's operating point
 * 20 points a decade from 1 Hz read the margin within 0.04 degrees of 40 from 0.01 Hz, over the
@@ -62,7 +54,7 @@ foreach cap 0.47u 2.2u
     let ix1 = {$first}.ix1
     let vx2 = v(out)
     let ix2 = i(VPROBE)
-    wrdata tian_{$codename}_{$loadname}_{$cap}_{$esr}.txt vx1 ix1 vx2 ix2
+    wrdata tian_{$loadname}_{$cap}_{$esr}.txt vx1 ix1 vx2 ix2
   end
 end
 .endc

@@ -26,25 +26,19 @@ VSD dvdd 0 dc {dvdd} pwl(0 {dvdd*powered} {tupd} {dvdd})
 .param b_en=1 b_rs={rail18}
 .param b_v0={floor(code/1) - 2*floor(code/2)} b_v1={floor(code/2) - 2*floor(code/4)}
 .param b_v2={floor(code/4) - 2*floor(code/8)} b_v3={floor(code/8) - 2*floor(code/16)}
-* VSEL may move to code_end at tcode and on to code_end2 at tcode2
-.param code_end={code} tcode=1 code_end2={code_end} tcode2=2
+* VSEL may move to code_end at tcode
+.param code_end={code} tcode=1
 .param e_v0={floor(code_end/1) - 2*floor(code_end/2)} e_v1={floor(code_end/2) - 2*floor(code_end/4)}
 .param e_v2={floor(code_end/4) - 2*floor(code_end/8)} e_v3={floor(code_end/8) - 2*floor(code_end/16)}
-.param f_v0={floor(code_end2/1) - 2*floor(code_end2/2)} f_v1={floor(code_end2/2) - 2*floor(code_end2/4)}
-.param f_v2={floor(code_end2/4) - 2*floor(code_end2/8)} f_v3={floor(code_end2/8) - 2*floor(code_end2/16)}
 .param b_t0={floor(trim/1) - 2*floor(trim/2)} b_t1={floor(trim/2) - 2*floor(trim/4)}
 .param b_t2={floor(trim/4) - 2*floor(trim/8)} b_t3={floor(trim/8) - 2*floor(trim/16)}
 .param b_t4={floor(trim/16) - 2*floor(trim/32)}
 VPEN pen 0 dc {b_en*dvdd} pwl(0 {b_en*dvdd*powered} {tupd} {b_en*dvdd})
 VPRS prs 0 dc {b_rs*dvdd} pwl(0 {b_rs*dvdd*powered} {tupd} {b_rs*dvdd} {tpin} {b_rs*dvdd} {tpin + 10n} {b_rs_end*dvdd})
-VPV0 pv0 0 dc {b_v0*dvdd} pwl(0 {b_v0*dvdd*powered} {tupd} {b_v0*dvdd} {tcode} {b_v0*dvdd} {tcode + 10n} {e_v0*dvdd}
-+ {tcode2} {e_v0*dvdd} {tcode2 + 10n} {f_v0*dvdd})
-VPV1 pv1 0 dc {b_v1*dvdd} pwl(0 {b_v1*dvdd*powered} {tupd} {b_v1*dvdd} {tcode} {b_v1*dvdd} {tcode + 10n} {e_v1*dvdd}
-+ {tcode2} {e_v1*dvdd} {tcode2 + 10n} {f_v1*dvdd})
-VPV2 pv2 0 dc {b_v2*dvdd} pwl(0 {b_v2*dvdd*powered} {tupd} {b_v2*dvdd} {tcode} {b_v2*dvdd} {tcode + 10n} {e_v2*dvdd}
-+ {tcode2} {e_v2*dvdd} {tcode2 + 10n} {f_v2*dvdd})
-VPV3 pv3 0 dc {b_v3*dvdd} pwl(0 {b_v3*dvdd*powered} {tupd} {b_v3*dvdd} {tcode} {b_v3*dvdd} {tcode + 10n} {e_v3*dvdd}
-+ {tcode2} {e_v3*dvdd} {tcode2 + 10n} {f_v3*dvdd})
+VPV0 pv0 0 dc {b_v0*dvdd} pwl(0 {b_v0*dvdd*powered} {tupd} {b_v0*dvdd} {tcode} {b_v0*dvdd} {tcode + 10n} {e_v0*dvdd})
+VPV1 pv1 0 dc {b_v1*dvdd} pwl(0 {b_v1*dvdd*powered} {tupd} {b_v1*dvdd} {tcode} {b_v1*dvdd} {tcode + 10n} {e_v1*dvdd})
+VPV2 pv2 0 dc {b_v2*dvdd} pwl(0 {b_v2*dvdd*powered} {tupd} {b_v2*dvdd} {tcode} {b_v2*dvdd} {tcode + 10n} {e_v2*dvdd})
+VPV3 pv3 0 dc {b_v3*dvdd} pwl(0 {b_v3*dvdd*powered} {tupd} {b_v3*dvdd} {tcode} {b_v3*dvdd} {tcode + 10n} {e_v3*dvdd})
 VPT0 pt0 0 dc {b_t0*dvdd} pwl(0 {b_t0*dvdd*powered} {tupd} {b_t0*dvdd})
 VPT1 pt1 0 dc {b_t1*dvdd} pwl(0 {b_t1*dvdd*powered} {tupd} {b_t1*dvdd})
 VPT2 pt2 0 dc {b_t2*dvdd} pwl(0 {b_t2*dvdd*powered} {tupd} {b_t2*dvdd})
