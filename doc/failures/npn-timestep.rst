@@ -93,3 +93,12 @@ stays in signoff/pending.
    ramp, since its figures are the ramp's own, and its stops at ss_cold
    stand: the attempts on them are the six above, and their rows stay in
    signoff/pending.
+
+Carried states. A loop-gain deck that took codes 4, 8 and 12 at both loads
+from one power-up, six states moved through in turn, stopped at tt at
+2.10984 ms, just before its fourth move at 2.11 ms, naming the RAIL_SEL
+shifter's X2 in one run and the bandgap's QB in another. That move was a ramp
+written into a behavioural load, which gives the transient no breakpoint at
+its corners, and the run had just resumed from the stop that wrote the third
+state. The codes are runs of their own again, and the one move left in the
+loop-gain deck, from 10 mA to 0.1 mA, is a pwl source.
