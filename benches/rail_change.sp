@@ -15,7 +15,9 @@ VSENSE out sense 0
 RLOAD out 0 {vset/10m}
 
 * First-order gear with a 50 ns cap resolves the 10 ns pin edge and the break-before-make gap, and
-* damps the switching of the rail driver, which stopped second-order runs.
+* damps the switching of the rail driver, which stopped second-order runs. The peak comes within
+* 1 us of the change and VOUT is back within a few mV of its new level by 5 us, so the run ends
+* 30 us after the change.
 .option method=gear maxord=1
 .control
 set num_threads=1
@@ -32,11 +34,11 @@ foreach case 1 2
     alter COUT 0.47u
     alter RESR = 0.1
   end
-  tran 10n 150u 0 50n
+  tran 10n 40u 0 50n
   meas tran vbefore avg v(out) from=5u to=10u
   let dev = abs(v(out) - vbefore)
-  meas tran dev_peak max dev from=10u to=150u
-  meas tran vafter avg v(out) from=130u to=150u
+  meas tran dev_peak max dev from=10u to=40u
+  meas tran vafter avg v(out) from=30u to=40u
   let dev_mv = 1e3*dev_peak
   let after_err = 100*(vafter - vset)/vset
   echo "dev_peak_mv = $&dev_mv"

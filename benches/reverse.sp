@@ -15,7 +15,9 @@ VSENSE out sense 0
 RLOAD out 0 {vset/10m}
 
 * First-order gear with a 50 ns cap resolves the 10 ns pin edge and the break-before-make of the
-* rail driver, and damps its switching, which stopped second-order runs.
+* rail driver, and damps its switching, which stopped second-order runs. In event 0 the 3.3 V array
+* keeps OUT, and only RAIL_SEL moves. In event 1 the current into VIN18 peaks as VIN18 crosses OUT
+* near 12 us and is gone by 30 us, so both events end 30 us after their start.
 .option method=gear maxord=1
 .control
 set num_threads=1
@@ -27,11 +29,11 @@ echo "vout = $&vout"
 echo "vout_err_pct = $&vout_err"
 
 * the event from the operating point
-tran 10n 150u 0 50n
+tran 10n 40u 0 50n
 let irev = i(VS18)
 let irev_pos = (irev + abs(irev))/2
-meas tran irev_peak max irev_pos from=10u to=150u
-meas tran qrev integ irev_pos from=10u to=150u
+meas tran irev_peak max irev_pos from=10u to=40u
+meas tran qrev integ irev_pos from=10u to=40u
 let peak_ua = 1e6*irev_peak
 let charge_nc = 1e9*qrev
 echo "irev_peak_ua = $&peak_ua"

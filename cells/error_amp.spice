@@ -68,7 +68,11 @@ XMC18 x18 cg18 folda VSS sg13_hv_nmos w=20u l=1u ng=2
 * Output mirror
 * 3 uA, long for output resistance well above the gain resistor
 XMPD pmir pmir VIN33 VIN33 sg13_hv_pmos w=12u l=4u ng=1
-XMP33 x33 mg33 VIN33 VIN33 sg13_hv_pmos w=12u l=4u ng=1
+* Its gate stays on pmir, enabled or not. Switched off to VIN33 with the path, the gate was still
+* slewing down when EN33 rose after a change to the 3.3 V rail, x33 fell to 0.4 V, and the array
+* lifted VOUT by 41 mV at ss_cold into 0.47 uF. With the path disabled its cascode is off and x33
+* sits at VIN33 with the mirror in triode.
+XMP33 x33 pmir VIN33 VIN33 sg13_hv_pmos w=12u l=4u ng=1
 XMP18 x18 mg18 VIN33 VIN33 sg13_hv_pmos w=12u l=4u ng=1
 
 * Integrator
@@ -106,8 +110,6 @@ XSY y BOKB yreset VSS sg13_hv_nmos w=4u l=0.5u ng=1
 * Minimum size switches on bias gates
 XSC33A ncas EN33 cg33 VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSC33B cg33 EN33B VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
-XSM33A pmir EN33B mg33 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
-XSM33B mg33 EN33 VIN33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
 XSR33A nb EN33 rg33 VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSR33B rg33 EN33B VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSF33A pb EN33B fg33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1

@@ -45,27 +45,47 @@ XMS5 OL OLB VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
 XMS6 OL OLB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * Sense that GATE33 is off
-* 1/500 of the 3.3 V array against 0.25 uA, so the gate reads off once the array carries under 125 uA
-XMD33 D33 GATE33 VIN33 VIN33 sg13_hv_pmos w=4u l=0.45u ng=1
+* The sense reads the gate off below 5 uA of array current while the path is enabled, under a
+* third of the array current with no load (the feedback string alone). At 1/500 against 0.25 uA it
+* tripped near 125 uA, where the lightest load sits, and Newton failed there. So wide a sense
+* discharges D33 slowly, so a second sink is switched in while the path is disabled: the threshold
+* is then 50 uA, and a gate that XMP33 has pulled off reads off within some 50 ns.
+* 1/20 of the array
+XMD33 D33 GATE33 VIN33 VIN33 sg13_hv_pmos w=100u l=0.45u ng=10
+* 0.25 uA, the same density as XMB1
 XMK33 D33 IBDRV VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
+* 2.25 uA more while EN33 is low, through a minimum switch
+XMKS33 D33 EN33B NK33 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMKB33 NK33 IBDRV VSS VSS sg13_hv_nmos w=4.5u l=4u ng=1
+* minimum inverter
 XMK34 G33OFF D33 VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
 XMK35 G33OFF D33 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * Sense that GATE18 is off
-* 1/500 of the 1.8 V array against 0.25 uA. D18 only reaches VMAX18, so a current-source-loaded
-* inverter with a threshold near one NMOS VT lifts it to VIN33.
-XMD18 D18 GATE18 VMAX18 VMAX18 sg13_hv_pmos w=8u l=0.45u ng=1
+* The thresholds of the GATE33 sense. D18 only reaches VMAX18, so a current-source-loaded inverter
+* with a threshold near one NMOS VT lifts it to VIN33.
+* 1/20 of the array
+XMD18 D18 GATE18 VMAX18 VMAX18 sg13_hv_pmos w=200u l=0.45u ng=20
 XMK18 D18 IBDRV VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
-XMK19 G18OFF NP VIN33 VIN33 sg13_hv_pmos w=0.5u l=4u ng=1
+XMKS18 D18 EN18B NK18 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMKB18 NK18 IBDRV VSS VSS sg13_hv_nmos w=4.5u l=4u ng=1
+* 1 uA, so G18OFF rises within some 30 ns
+XMK19 G18OFF NP VIN33 VIN33 sg13_hv_pmos w=2u l=4u ng=1
 XMK20 G18OFF D18 VSS VSS sg13_hv_nmos w=2u l=1u ng=1
 
-* Enable the 3.3 V follower: EN33B = NAND(BOK, RSELB, G18OFF)
+* Enable the 3.3 V follower: EN33B = NAND(BOK, G18OFF, RSELB + OLB)
+* With RAIL_SEL at 1 the 3.3 V path keeps OUT while the comparator holds the 1.8 V path off, and
+* hands over once OUT falls below VIN18 - 0.1 V. With both paths off, VSEL above the 1.8 V rail's
+* range let OUT fall to the comparator, the 1.8 V path drove it back up and was cut again, a
+* relaxation oscillation of some 45 mV every 8 us at 10 mA.
 * minimum gates on VIN33
 XMG1 EN33B BOK VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
-XMG2 EN33B RSELB VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
+XMG2 EN33B RSELB NG33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
+XMG9 NG33 OLB VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
 XMG3 EN33B G18OFF VIN33 VIN33 sg13_hv_pmos w=1u l=0.45u ng=1
 XMG4 EN33B BOK N331 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMG5 N331 RSELB N332 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMG10 N331 OLB N332 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMG6 N332 G18OFF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * Slow the enable edges to some 20 ns: a sharp edge couples through the off pull into the
 * gate and on into the rail through the array's gate capacitance.
@@ -110,6 +130,15 @@ XMPU PU NG VHIGH VHIGH sg13_hv_pmos w=16u l=4u ng=2
 XMPS GATE18 EN18 PU VHIGH sg13_hv_pmos w=2u l=0.45u ng=1
 * bias-free keeper that holds the array off before IBDRV is up and while VIN33 is absent
 XMRK GATE18 EN18 VHIGH VHIGH sg13_hv_pmos w=0.5u l=10u ng=1
+
+* Pull GATE18 to VMAX18 at once while the array still conducts
+* On a change to the 3.3 V rail the 8 uA pull alone took GATE18 up over hundreds of ns. These
+* switches close while EN18 is low and the sense still reads the array on, and open once it reads
+* off, so the off state stays at VHIGH whatever the selector does. The gate charge circulates
+* through VMAX18 and the array's own source, so no spike reaches VIN18.
+* 4u each swing the array's 6 pF by 1 V within some 50 ns
+XMQ1 GATE18 G18OFF NQ VHIGH sg13_hv_pmos w=4u l=0.45u ng=1
+XMQ2 NQ EN18 VMAX18 VHIGH sg13_hv_pmos w=4u l=0.45u ng=1
 
 * Pick the VMAX18 source: GA = NAND(OL, GB, SELOK), GB = NAND(OLB, GA, SELOK)
 * Cross-coupled NANDs give break-before-make, so OUT and VIN18 are never joined. Long devices

@@ -47,12 +47,43 @@ is no longer held and may drift to a limit; the control logic steps VSEL down
 before such a change.
 
 At 0.47 uF. Run from the operating point at 0.47 uF with 100 mOhm as well as
-at 1 uF (design-review fault R25), the change to the 3.3 V rail dips 29.4 mV at
-tt and 41.3 mV at ss_cold (single-corner `signoff sim` runs of the rail-change
-bench), against 13.1 mV and 18.3 mV at 1 uF. During the break-before-make
-gap the 10 mA load comes from the output capacitor alone, about 21 mV a
-microsecond at 0.47 uF, so the gap at ss_cold is near 2 us. Most of it is the
-8 uA pull that takes GATE18 up until the off sense of the 1.8 V array reads
-it off. Still open: shorten the gap, for example with a stronger pull while
-the gate is far from its off level, or by parking GATE18 at VMAX18 rather
-than VHIGH while OUT is below VIN18. The row stands in signoff/pending.
+at 1 uF (design-review fault R25), the change to the 3.3 V rail moves VOUT by
+29.4 mV at tt and 41.3 mV at ss_cold (single-corner `signoff sim` runs of the
+rail-change bench), against 13.1 mV and 18.3 mV at 1 uF.
+
+A waveform of the run at ss_cold and 0.47 uF shows that this figure is an
+overshoot and not the dip of the break-before-make gap. The gap is short: the
+1.8 V array carries under 5 uA 0.1 us after RAIL_SEL falls, EN33 rises
+0.17 us after it, and VOUT has dipped by 5 mV. VOUT then rises 41 mV above its
+level within 0.8 us and is back by 3 us.
+
+Cause, x33 undershoot. While both paths are off, the fold node folda of
+error_amp, which both cascodes share, falls from 0.47 V to 0.06 V, and the
+gate mg33 of the 3.3 V output mirror (XMP33) is parked at VIN33. When EN33
+rises, the cascode XMC33 draws from x33 at once, while the mirror gate still
+slews down from VIN33 through its enable switch and sources nothing for some
+0.1 us. x33 falls from 3.0 V to 0.4 V against a settled level of 1.19 V,
+GATE33 follows to 1.18 V, and the 3.3 V array delivers up to 91 mA for some
+0.3 us. The loop then holds the array almost off for 2 us while VOUT comes
+back. The same happens at tt (GATE33 to 0.91 V, 89 mA).
+
+Tried in copies of the netlist made for this diagnosis, at ss_cold and
+0.47 uF. With the gate of XMP33 tied to pmir at all times (its enable
+switches XSM33A and XSM33B removed) x33 falls no lower than 1.1 V and VOUT
+moves by 6 mV, most of it the settled difference between the rails. A
+cascode that holds folda while both paths are off, alone, still left 9 mV of
+overshoot. With the first change and the rail driver below, single-corner
+`signoff sim` runs of the rail-change bench from such a copy gave 7.7, 6.2
+and 11.6 mV for a change to the 3.3 V rail and 8.6, 13.0 and 6.4 mV for a
+change to the 1.8 V rail (tt, ss_cold, ff_hot, the worse of the two
+capacitors), which meets the row at every corner. The rail driver cannot
+reach either node, so the row stays missed at ss_cold until error_amp
+changes.
+
+Rail driver. The break-before-make gap was shortened anyway, since the new
+off senses (see the note on the off senses) need GATE18 further from the
+array's threshold before they read off. Two switches now take GATE18 to
+VMAX18 while the sense still reads the 1.8 V array on, and EN33 rises 0.12 us
+after EN18 falls at ss_cold, against 0.17 us before. The change to the 3.3 V
+rail then moves VOUT by 18.5 mV at 1 uF and 40.9 mV at 0.47 uF at ss_cold, the
+overshoot above unchanged.

@@ -81,10 +81,8 @@ temperature in 1 C steps. At tt, 5 of 40 samples still gave no figure, each
 at the GATE18-off sense: four in the load sweep and one at the light pass's
 first operating point.
 
-Fix to make in rail_driver. Put the threshold well below the lightest array
-current, for example near 10 to 20 uA, by a smaller sink or a larger replica,
-so that the active gate's sense sits at a rail at every load, corner and
-temperature. As it stands, the sense also reads the active array as off at
-0.1 mA over part of the temperature range. A rail change at that load then
-enables the new follower without waiting for the old array to turn off. That
-case was not simulated here.
+Fix in rail_driver. Each sense is now 1/20 of its array and reads the gate
+off below 5 uA of array current while its path is enabled, well below the
+17 uA that the feedback string alone draws (see the note on the off senses of
+the pass arrays inside the load range). The 40 samples had not run again on
+the changed cell when this was written.
