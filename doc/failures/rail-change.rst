@@ -76,9 +76,11 @@ overshoot. With the first change and the rail driver below, single-corner
 `signoff sim` runs of the rail-change bench from such a copy gave 7.7, 6.2
 and 11.6 mV for a change to the 3.3 V rail and 8.6, 13.0 and 6.4 mV for a
 change to the 1.8 V rail (tt, ss_cold, ff_hot, the worse of the two
-capacitors), which meets the row at every corner. The rail driver cannot
-reach either node, so the row stays missed at ss_cold until error_amp
-changes.
+capacitors), which meets the row at every corner. Fix, in error_amp.
+XMP33's gate now stays on pmir whether the path is enabled or not. With it,
+`signoff sim signoff/polaris_ldo.toml rail_change --corner ss_cold` on
+2026-12-25 gave 6.2 mV for a change to the 3.3 V rail and 13.3 mV for a
+change to the 1.8 V rail, the worse of the two capacitors.
 
 Rail driver. The break-before-make gap was shortened anyway, since the new
 off senses (see the note on the off senses) need GATE18 further from the
