@@ -45,8 +45,11 @@ a second reading of the plan and the specification.
        backwards until bias-ok falls.
      - high
      - A comparator in rail_driver holds the 1.8 V path off while OUT is above
-       VIN18 - 0.1 V, independent of bias-ok. The control logic steps VSEL to
-       code 3 before it changes the rail.
+       VIN18 - 0.1 V, independent of bias-ok, and the 3.3 V path keeps OUT
+       until then, so that a change with VSEL above code 3 neither leaves OUT
+       undriven nor oscillates (see the note on VSEL above the 1.8 V rail's
+       range). The control logic steps VSEL to code 3 before it changes the
+       rail.
      - Rows reverse_rail_change and reverse_rail_loss (bench reverse), which
        print the peak current and charge into VIN18. The logic sequence is
        pending with the control logic.
@@ -261,16 +264,23 @@ fault found there with its fix and the row, bench or run that now covers it.
      - benches/from_power_up.py for every bench from an operating point, and
        the VOUT rows of R12 extended to every such bench (vout_dropout,
        vout_loadstep, vout_regulation, vout_iq, vout_reverse,
-       vout_rail_change). A load whose operating point from the other load's
-       state fell into the dead state (VOUT at 0.2 mV, caught by
-       vout_stability) gets a power-up of its own.
+       vout_rail_change). The power-up starts every source at its end value
+       and every node at 0 V, so the rails cross no comparator threshold on
+       the way up; the ramped power-up had stopped at ss_cold on the 3.3 V
+       rail. A deck with two states (two loads, two codes, or the corner's
+       rail and the dropout headroom) takes both from one power-up, which
+       moves to the second state after writing the first, since an operating
+       point at 0.1 mA from the 10 mA state alone fell into the dead state.
    * - R20
      - CI took about 400 core-minutes, because every run paid for a power-up,
        and the loop gain alone ran 96 of them.
      - high
-     - One power-up serves every capacitor and ESR case of a row. The
-       power-up is 1.5 ms with a 2 us cap and first-order gear at looser
-       tolerances, about 40 s at tt.
+     - One power-up serves every capacitor and ESR case of a row, and both
+       states of a two-state deck. The power-up is 1.5 ms with a 2 us cap and
+       first-order gear at looser tolerances, about 46 s alone at tt, nearly
+       all of it in its switching events. The event decks end some 30 us
+       after their event, and the loop gain is read at 20 points a decade
+       from 1 Hz.
      - The run time that .ci/run prints and the README's slowest benches.
    * - R21
      - Every whole-regulator transient stopped somewhere with "timestep too
@@ -314,7 +324,12 @@ fault found there with its fix and the row, bench or run that now covers it.
        scales close to the limit.
      - medium
      - The rail-change deck runs both directions at 1 uF with 50 mOhm and at
-       0.47 uF with 100 mOhm from one operating point.
+       0.47 uF with 100 mOhm from one operating point. The miss it found at
+       ss_cold, 41.3 mV into 0.47 uF, was an overshoot: error_amp's 3.3 V
+       output mirror was switched off with its path and came back late. Its
+       gate now stays on the mirror line, and the rail driver pulls GATE18 to
+       VMAX18 until the array's off sense reads it off (see the note on the
+       rail change).
      - Row rail_change at both capacitors, every corner.
    * - R26
      - Nothing limits the output current into a short.

@@ -52,7 +52,7 @@ fast gain at the upper codes where the feedback factor is small.
 | OUT | output | 1.0 to 2.5 V, 0.1 to 10 mA | Regulated output with 0.47 to 2.2 uF, 5 to 100 mOhm ESR |
 | SENSE | input | | Feedback input, tied to OUT at the load |
 | EN | DVDD input | | 1 enables. 0 holds both arrays off and restarts the soft-start |
-| RAIL_SEL | DVDD input | | 0 selects the 3.3 V array, 1 the 1.8 V array |
+| RAIL_SEL | DVDD input | | 0 selects the 3.3 V array, 1 the 1.8 V array once OUT is below VIN18 - 0.1 V |
 | VSEL[3:0] | DVDD inputs | | VOUT = 1.0 V + 0.1 V x code. Codes 0 to 3 only on the 1.8 V rail |
 | TRIM[4:0] | DVDD inputs | | Reference trim, 16 is nominal, about 0.28 % a step |
 
@@ -61,6 +61,12 @@ Below that both arrays are off and the soft-start waits. VIN18 may come up
 before VIN33: until VIN33 is up and the reference runs, both arrays and the
 VMAX18 selector stay off, and no current flows from VIN18 into OUT (row
 rail_order).
+
+The 1.8 V array takes over only while OUT is below VIN18 - 0.1 V. If you raise
+RAIL_SEL with VSEL above code 3, the 3.3 V array keeps OUT at its level, and
+the change completes once you step VSEL down to code 3 or lower and OUT has
+fallen below that level. No current flows into VIN18 meanwhile (row
+reverse_rail_change).
 
 ## Results
 
