@@ -16,7 +16,9 @@ VSENSE out sense 0
 RLOAD out 0 {vset/10m}
 
 * Second-order gear with a 1 us cap resolves the 100 us VIN33 ramp and the currents it couples into
-* OUT, and ran through at every corner.
+* OUT. The run starts with every node at 0 V and VIN18 up (uic), since an operating point with VIN33
+* absent failed at ss_cold on the 1.8 V rail; the window skips the first 0.5 ms, in which VIN18
+* charges the nodes.
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -32,7 +34,7 @@ alter @vs33[pwl] = [ 0 0 $&t33a 0 $&t33b $&v33 ]
 alter @vs18[pwl] = [ 0 $&v18 $&t33b $&v18 ]
 echo "VIN18 at $&v18 V, VIN33 at 0 V until $&t33a s and at $&v33 V from $&t33b s"
 let tend = tstop
-tran 1u $&tend
+tran 1u $&tend uic
 
 * currents into OUT and from VIN18, and the follower enables
 let iout = abs(v(out)/rload + i(LESL))

@@ -12,8 +12,13 @@ POST = Path(__file__).resolve().parents[1] / "benches/post/rail_order.py"
 
 
 def test_window_closes_where_an_enable_first_rises():
-    times = [0, 1e-3, 1.05e-3, 1.06e-3, 1.2e-3]
-    assert rail_order.window_end(times, [0, 0, 0.2, 3.0, 3.3], 3.3, 1.1e-3) == 1.06e-3
+    times = [0, 0.6e-3, 1.05e-3, 1.06e-3, 1.2e-3]
+    assert rail_order.window_end(times, [0, 0, 0.2, 0.5, 3.3], 3.3, 1.1e-3) == 1.06e-3
+
+
+def test_floating_enable_of_an_unpowered_driver_does_not_close_the_window():
+    times = [0, 0.6e-3, 1e-3, 1.2e-3]
+    assert rail_order.window_end(times, [0.43, 0.35, 0.34, 3.0], 3.0, 1.1e-3) == 1.1e-3
 
 
 def test_window_closes_at_the_ramp_end_without_an_enable():
@@ -21,9 +26,9 @@ def test_window_closes_at_the_ramp_end_without_an_enable():
     assert rail_order.window_end(times, [0, 0, 0, 3.3], 3.3, 1.1e-3) == 1.1e-3
 
 
-def test_peaks_leave_out_what_follows_the_window():
-    vectors = {"iout": [1e-6, 5e-6, 1.0], "i18": [2e-6, 1e-6, 0], "v(out)": [0, 1e-3, 1.2]}
-    assert rail_order.peaks([0, 1e-3, 2e-3], vectors, 1e-3) == (5e-6, 2e-6, 1e-3)
+def test_peaks_leave_out_the_start_and_what_follows_the_window():
+    vectors = {"iout": [1.0, 1e-6, 5e-6, 1.0], "i18": [1.0, 2e-6, 1e-6, 0], "v(out)": [1.0, 0, 1e-3, 1.2]}
+    assert rail_order.peaks([0, 0.6e-3, 1e-3, 2e-3], vectors, 1.5e-3) == (5e-6, 2e-6, 1e-3)
 
 
 def test_missing_record_fails(tmp_path):

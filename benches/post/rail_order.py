@@ -12,7 +12,12 @@ from measure import wrdata  # noqa: E402
 NAMES = ["iout", "i18", "v(out)", "enable"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# an enable counts as risen at a tenth of VIN33
+# the window opens once VIN18 has charged the nodes from the run's start at 0 V
+WINDOW_START = 0.5e-3
+
+# an enable counts as risen a tenth of VIN33 above its level where the window opens
+# With VIN33 at 0 V an enable of the unpowered rail driver floats at some 0.35 V at ss_cold. At
+# ff_hot the array's current starts during the enable's edge, before it reaches half of VIN33.
 ENABLE_FRACTION = 0.1
 
 
@@ -26,19 +31,24 @@ def ramp_end(log):
 
 def window_end(times, enable, vdd, twin):
     """Return where EN33 or EN18 first rises, or the end of the VIN33 ramp if earlier."""
+    base = None
     for time, level in zip(times, enable):
         if time >= twin:
             break
-        if level > ENABLE_FRACTION * vdd:
+        if time < WINDOW_START:
+            continue
+        if base is None:
+            base = level
+        if level > base + ENABLE_FRACTION * vdd:
             return time
     return twin
 
 
 def peaks(times, vectors, end):
     """Return the peaks of the OUT current, the VIN18 current and VOUT up to the end of the window."""
-    inside = [index for index, time in enumerate(times) if time <= end]
+    inside = [index for index, time in enumerate(times) if WINDOW_START <= time < end]
     if len(inside) < 2:
-        raise ValueError(f"fewer than two points before {end:g} s")
+        raise ValueError(f"fewer than two points between {WINDOW_START:g} and {end:g} s")
     return tuple(max(vectors[name][index] for index in inside) for name in ("iout", "i18", "v(out)"))
 
 

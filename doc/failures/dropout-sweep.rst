@@ -22,3 +22,13 @@ point is solved from its own nodesets, and benches/post/dropout.py takes the
 error between the two. `signoff sim signoff/polaris_ldo.toml dropout --corner
 ss_cold` then gave 0.079 % on the 3.3 V rail and 0.0008 % on the 1.8 V rail,
 with no fall-back.
+
+Second attempt. In the CI run of f6884b4, after the rail driver's off senses
+and error_amp's 3.3 V output mirror changed, the operating point of the
+second state at ss_cold on the 3.3 V rail failed gmin and source stepping
+from that state's nodesets, although the power-up had written the state on
+the operating branch (OUT 2.505 V, GATE33 1.64 V, bias-ok high). ngspice's
+transient operating point then fell into the bandgap's dead state (VOUT
+86 uV), and the runner failed the run. The other five runs of the bench gave
+their figures (worst 0.207 % at ff_hot). The cause has not been found. The
+row stands in signoff/pending with the two attempts recorded here.

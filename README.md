@@ -71,85 +71,81 @@ reverse_rail_change).
 ## Results
 
 The figures below come from the schematic, in the CI run (`.ci/run` on a clean
-clone) of commit c07cddc on 2026-12-24, which took 43 minutes on 8 cores and
-ended in SIGNOFF FAIL, because rows that failed were not yet in
-`signoff/pending`. They are the worst over the row's conditions at each corner.
-A dash is a corner where a run gave no figure. Every row that is not met, or
-has no figure somewhere, stands in `signoff/pending` with the reason.
+clone) of commit f6884b4 on 2026-12-25, which took 34 minutes on 8 cores and
+ended in SIGNOFF FAIL, because three rows that missed were not yet in
+`signoff/pending`; they are there now. They are the worst over the row's
+conditions at each corner. A dash is a corner where a run gave no figure, and
+(-) marks a corner where some runs gave none. Every row that is not met, or has
+no figure somewhere, stands in `signoff/pending` with the reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| noise, 10 Hz to 100 kHz at 1.2 V, 10 mA | at most 60 uVrms | 36.9 | 32.3 (-) | 40.9 |
-| psrr_10k from the active rail | at least 40 dB | 52.3 | 53.2 (-) | 47.9 |
-| psrr_1meg (stretch) | at least 30 dB | 37.7 | 37.0 (-) | 38.6 |
-| dropout, error at 250 mV headroom | at most 1 % | 0.147 | - | 0.207 |
+| noise, 10 Hz to 100 kHz at 1.2 V, 10 mA | at most 60 uVrms | 36.8 | 32.5 | 40.8 |
+| psrr_10k from the active rail | at least 40 dB | 54.9 | 53.2 | 54.2 |
+| psrr_1meg (stretch) | at least 30 dB | 38.6 | 36.9 | 40.2 |
+| dropout, error at 250 mV headroom | at most 1 % | 0.147 | 0.000 (-) | 0.207 |
 | load_step at 1.2 V | at most 30 mV | 18.7 | 16.9 | 21.2 |
 | load_step_top at 2.5 V and 1.3 V | at most 30 mV | 25.6 | 24.5 | 27.3 |
-| phase_margin, both loads, every capacitor and ESR | at least 45 degrees | 52.7 | 48.4 (-) | 57.3 |
-| phase_margin_codes, codes 4, 8 and 12 | at least 45 degrees | 56.1 | - | 57.9 |
-| startup_settle | at most 2 ms | 0.83 | 1.23 (-) | 0.52 |
-| startup_overshoot | at most 2 % | 0.14 | 0.02 (-) | 0.40 |
-| startup_slow_rail | at most 2 % | 0.12 | - | 0.43 |
+| phase_margin, both loads, every capacitor and ESR | at least 45 degrees | 51.9 | 47.5 | 56.7 |
+| phase_margin_codes, codes 4, 8 and 12 | at least 45 degrees | 56.2 | 54.3 | 58.0 |
+| startup_settle | at most 2 ms | 0.83 | 1.23 | 0.52 |
+| startup_overshoot | at most 2 % | 0.14 | 0.02 | 0.41 |
+| startup_slow_rail | at most 2 % | 0.05 (-) | 0.004 (-) | 0.18 (-) |
 | startup_trim_settle, trim words 0 and 31 | at most 2 ms | | 1.21 | 0.49 |
-| startup_bias_ok and startup_trim_bias_ok, rises of bias-ok | exactly 1 | 1 | 1 (-) | 1 |
-| reverse_rail_change, peak into VIN18 | at most 10 uA | 1.41 | - | 0.29 |
-| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.34 | 1.17 | 1.32 |
-| rail_change, both directions, 1 uF and 0.47 uF | at most 30 mV | 29.4 | 41.3 | 11.2 |
-| rail_order, peak into OUT while VIN33 is absent | at most 10 uA | 3.7 | 2.6 | 130000 |
-| quiescent, no load | at most 150 uA | 102.9 | | |
+| startup_bias_ok and startup_trim_bias_ok, rises of bias-ok | exactly 1 | 1 | 1 | 1 |
+| reverse_rail_change, peak into VIN18 | at most 10 uA | 0 | 0 | 0 |
+| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.35 | 1.21 | 1.29 |
+| rail_change, both directions, 1 uF and 0.47 uF | at most 30 mV | 8.8 | 13.3 | 11.8 |
+| rail_order, peak into OUT while VIN33 is absent | at most 10 uA | 4.24 | - | 1.57 |
+| accuracy after trim, 40 samples | at most 1.5 % | 0.664 | | |
+| untrimmed_spread, 40 samples (reported) | | 3.81 | | |
+| function_typical | at most 1.5 % | 0.154 | | |
+| function_trimmed | at most 1.5 % | 0.281 | 0.099 | 0.249 |
+| quiescent, no load | at most 150 uA | 104.2 | | |
 | VOUT rows, error at each bench's operating point | at most 1 % | 0.18 | 0.37 | 0.24 |
 
-In (-) cells some runs of that corner gave no figure. Every run without a
-figure is at ss_cold on the 3.3 V rail, where the power-up stopped with
-"timestep too small" at about 86 us, as VIN33 crossed the 2.6 V threshold of
-the start-up cell's VIN33 comparator, and in the two slow-rail start-up runs at
-ss_cold. Row rail_change misses at ss_cold at 0.47 uF (design-review fault
-R25). Row rail_order misses at ff_hot because bias-ok now rises before the
-end of the VIN33 ramp there, and the bench counts the selected array's
-current from then on as current from VIN18 (see `signoff/pending`). The run
-writes the whole table to
+The 40 mismatch samples trimmed to words 2 to 30, so at least one word of range
+is left at each end, and each sample's passes agreed on VREF within the
+printed resolution of about 2 ppm. At ss_cold on the 3.3 V rail the dropout
+bench's operating point at the headroom fell back to ngspice's transient
+operating point, and the run was failed (see the note on the dropout sweep).
+Three of the six slow-rail start-up runs stopped with "timestep too small" in
+the bandgap's npn13G2 (see the note on the npn stops). The rail-order bench
+closed its window at 0 s at ss_cold, a fault of the bench mended after that
+run. The run writes the whole table to
 `build/signoff/polaris_ldo/spec/table.md`.
-
-That run also showed two faults of the benches, mended after it and checked
-in single-corner `signoff sim` runs: the regulation deck read a vector from
-another plot (function_typical is now 0.154 % at tt), and the accuracy bench
-still read from a plain operating point. The new accuracy bench met row
-function_trimmed at tt, ss_cold and ff_hot with 0.28, 0.10 and 0.25 %
-(trim words 15, 14 and 16), and 4 of 5 samples at tt (worst 0.38 %).
 
 The regulator has parts with two stable states by design (the bandgap with
 its start-up, comparators with hysteresis, the selector latch), so ngspice
 cannot find its DC operating point from zero. Every bench that needs an
 operating point therefore powers the regulator up from its pins first
-(`benches/from_power_up.py`): a 1.5 ms power-up with first-order gear, whose
-end state becomes the nodesets of the bench's own operating point. Events
-(a load step, a rail change, a lost rail) start from that operating point.
-Each such bench prints VOUT's error there, held within 1 % by a row of its
-own, so that no figure comes from a dead state. The start-up and rail-order
-benches are plain decks, since their power-up is the event they measure.
-No bench runs a stopped transient again. The record of the stops met is in
-the failure note on them in `doc/failures/`.
+(`benches/from_power_up.py`): every source at its end value from the first
+step and every node at 0 V, 1.5 ms with first-order gear, whose end state
+becomes the nodesets of the bench's own operating point. A deck with two
+states (two loads, two codes, or a rail and its dropout headroom) takes both
+from one power-up. Events (a load step, a rail change, a lost rail) start from
+that operating point. Each such bench prints VOUT's error there, held within
+1 % by a row of its own, so that no figure comes from a dead state. The
+start-up and rail-order benches are plain decks, since their power-up is the
+event they measure. No bench runs a stopped transient again.
 
-The slowest benches of the CI run of c07cddc, in core-minutes summed over
-their runs from the times of their run folders, are listed below. The
-accuracy bench of that run failed at once in every sample, and the new one
-costs about 2.5 core-minutes a sample, so the next run is expected above the
-240 core-minutes that a 2-core machine allows (item ci_time in
-`signoff/pending`).
+The benches of the CI run of f6884b4, in core-minutes summed over their runs
+from the times of their run folders, are listed below. The whole run took
+257 core-minutes, above the 240 that a 2-core machine allows in CI's time
+(item ci_time in `signoff/pending`). A power-up costs about a minute, nearly
+all of it in its switching events.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| stability | 21 | 69.5 |
-| startup | 34 | 57.6 |
-| reverse | 6 | 56.1 |
-| loadstep | 18 | 53.5 |
-| rail_change | 6 | 41.8 |
-| noise, psrr, dropout | 6 each | about 9 each |
-| whole run | | 323 |
-
-Six of the loadstep runs repeated others and are gone since. Three
-single-bench runs shared the machine during part of that run, so these times
-are somewhat high.
+| accuracy | 43 | 68.9 |
+| startup | 34 | 60.5 |
+| stability | 21 | 30.7 |
+| rail_change | 6 | 29.9 |
+| reverse | 6 | 18.6 |
+| loadstep | 6 | 15.9 |
+| dropout, noise, psrr | 6 each | 8.5, 8.0 and 7.3 |
+| rail_order, regulation, iq | 6, 2 and 2 | 4.8, 2.0 and 1.9 |
+| whole run | | 257 |
 
 ## Set-up and use
 
