@@ -111,8 +111,10 @@ bench's operating point at the headroom fell back to ngspice's transient
 operating point, and the run was failed (see the note on the dropout sweep).
 Three of the six slow-rail start-up runs stopped with "timestep too small" in
 the bandgap's npn13G2 (see the note on the npn stops). The rail-order bench
-closed its window at 0 s at ss_cold, a fault of the bench mended after that
-run. The run writes the whole table to
+gave no figure at ss_cold: its operating point with VIN33 absent failed on the
+1.8 V rail, and on the 3.3 V rail its window closed at 0 s. The deck now starts
+from every node at 0 V with VIN18 up, and single-corner runs of it gave 4.24,
+2.82 and 1.57 uA at tt, ss_cold and ff_hot. The run writes the whole table to
 `build/signoff/polaris_ldo/spec/table.md`.
 
 The regulator has parts with two stable states by design (the bandgap with
