@@ -90,9 +90,11 @@ stays in signoff/pending.
    whose ramped power-ups had stopped at 86 us, ran through, and the noise
    deck at tt gave the same operating point as from the ramped power-up to
    six digits (VOUT 1.20184 V, 36.942 uVrms). The start-up bench keeps its
-   ramp, since its figures are the ramp's own, and its stops at ss_cold
-   stand: the attempts on them are the six above, and their rows stay in
-   signoff/pending.
+   ramp, since its figures are the ramp's own. In the CI run of f6884b4,
+   after the rail driver and error_amp changed, every start-up run at
+   ss_cold gave its figure, and three of the six slow-rail runs stopped in
+   the bandgap's QB (at tt, ss_cold and ff_hot). Row startup_slow_rail stays
+   in signoff/pending with the attempts above.
 
 Carried states. A loop-gain deck that took codes 4, 8 and 12 at both loads
 from one power-up, six states moved through in turn, stopped at tt at
