@@ -88,7 +88,7 @@ no figure somewhere, stands in `signoff/pending` with the reason.
 | load_step_top at 2.5 V and 1.3 V | at most 30 mV | 25.6 | 24.5 | 27.3 |
 | phase_margin, both loads, every capacitor and ESR | at least 45 degrees | 51.9 | 47.5 | 56.7 |
 | phase_margin_codes, codes 4, 8 and 12 | at least 45 degrees | 56.2 | 54.3 | 58.0 |
-| startup_settle | at most 2 ms | 0.83 | 1.23 | 0.52 |
+| startup_settle, from the start of a 100 us ramp of every supply | at most 2 ms | 0.83 | 1.23 | 0.52 |
 | startup_overshoot | at most 2 % | 0.14 | 0.02 | 0.41 |
 | startup_slow_rail | at most 2 % | 0.05 (-) | 0.004 (-) | 0.18 (-) |
 | startup_trim_settle, trim words 0 and 31 | at most 2 ms | | 1.21 | 0.49 |
