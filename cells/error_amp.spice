@@ -91,10 +91,12 @@ XCY y VSS cap_cmim w=200u l=200u
 * 1 uA into a copy of the integrator device
 XMB7 yreset pb VIN33 VIN33 sg13_hv_pmos w=20u l=2u ng=1
 XMB8 yreset yreset VSS VSS sg13_hv_nmos w=10u l=4u ng=1
-* Ten more copies of the pair while bias-ok is low
+* Ten times the current while bias-ok is low
 * The 1 uA level alone needs some 40 us to charge CY after the bias comes up, which is after bok
 * at a fast ramp. The integrator then starts from 0 V, below its working range, and settles late.
-XMB7H yh1 pb VIN33 VIN33 sg13_hv_pmos w=200u l=2u ng=10
+* Short, because its drain switch opens as bias-ok rises, and the channel charge that it then
+* takes from pb, which the filter holds for milliseconds, grows with L squared at a given W/L
+XMB7H yh1 pb VIN33 VIN33 sg13_hv_pmos w=50u l=0.5u ng=5
 * Switch on the drain side, so the source copy stays at VIN33 and its drain has a DC path
 XSH yreset BOKB yh1 VSS sg13_hv_nmos w=2u l=0.5u ng=1
 XMB8H yreset yreset VSS VSS sg13_hv_nmos w=100u l=4u ng=10
@@ -110,10 +112,6 @@ XSY y BOKB yreset VSS sg13_hv_nmos w=4u l=0.5u ng=1
 * Minimum size switches on bias gates
 XSC33A ncas EN33 cg33 VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSC33B cg33 EN33B VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
-XSR33A nb EN33 rg33 VSS sg13_hv_nmos w=1u l=0.5u ng=1
-XSR33B rg33 EN33B VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
-XSF33A pb EN33B fg33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
-XSF33B fg33 EN33 VIN33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
 * Holds the follower off, 2 um for a firm pull against the cascode
 XSX33 x33 EN33 VIN33 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
 
@@ -121,7 +119,10 @@ XSX33 x33 EN33 VIN33 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
 * Replica of the follower
 XMR33 p33 p33 VIN33 VIN33 sg13_hv_pmos w=50u l=0.5u ng=5
 * 10 uA replica sink
-XMR33S p33 rg33 VSS VSS sg13_hv_nmos w=30u l=24u ng=2
+* It runs whether the path is enabled or not. Any switch here moves charge onto nb at the enable,
+* which the line's filter takes milliseconds to restore. While the path is off, x33 is held at
+* VIN33 and the replica carries the sink's current.
+XMR33S p33 nb VSS VSS sg13_hv_nmos w=30u l=24u ng=2
 * Gain resistor, 0.8 and 0.4 of the base segment added at the top codes
 * rppd like the bandgap's PTAT resistor, so gm x R holds over the resistor corners and temperature
 XR33C p33 s33a VSS rppd w=0.5u l=92u b=9
@@ -138,7 +139,10 @@ XCS33 s33b p33 cap_cmim w=58u l=58u
 * Follower, gm of 0.2 mS puts the GATE33 pole near 7 MHz
 XMF33 VSS x33 GATE33 GATE33 sg13_hv_pmos w=50u l=0.5u ng=5
 * 10 uA follower source
-XMF33S GATE33 fg33 VIN33 VIN33 sg13_hv_pmos w=200u l=2u ng=10
+* Enabled on its drain side, so that the enable moves no gate charge onto pb
+XMF33S fd33 pb VIN33 VIN33 sg13_hv_pmos w=200u l=2u ng=10
+* 4 um drops about 20 mV at 10 uA
+XSF33 GATE33 EN33B fd33 VIN33 sg13_hv_pmos w=4u l=0.5u ng=1
 
 * Enables of the 1.8 V path
 * Minimum size switches on bias gates
@@ -146,8 +150,6 @@ XSC18A ncas EN18 cg18 VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSC18B cg18 EN18B VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSM18A pmir EN18B mg18 VIN33 sg13_hv_pmos w=2u l=0.5u ng=1
 XSM18B mg18 EN18 VIN33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
-XSQ18A pb EN18B qg18 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
-XSQ18B qg18 EN18 VIN33 VIN33 sg13_hv_pmos w=1u l=0.5u ng=1
 * Parks the replica node on VIN18 so the follower is off and no body diode conducts
 XSX18 q18 EN18B VIN18 VSS sg13_hv_nmos w=2u l=0.5u ng=1
 
@@ -163,7 +165,10 @@ XSW18 pwell18 cut18 VIN18 VIN18 sg13_hv_pmos w=2u l=0.5u ng=1
 
 * Gate drive of the 1.8 V path
 * 12 uA, weak inversion leaves the node 0.15 V below VIN33
-XMQ18 q18 qg18 VIN33 VIN33 sg13_hv_pmos w=240u l=2u ng=12
+XMQ18 qd18 pb VIN33 VIN33 sg13_hv_pmos w=240u l=2u ng=12
+* Enabled on its drain side, as the 3.3 V follower source
+* 8 um drops about 15 mV at 12 uA, small against the node's headroom
+XSQ18 q18 EN18B qd18 VIN33 sg13_hv_pmos w=8u l=0.5u ng=1
 * Replica of the follower
 XMR18 q18 q18 VIN18 pwell18 sg13_hv_nmos w=25u l=0.5u ng=5
 * Isolated p-well of the replica, 12 x 10 um estimated around the device

@@ -341,3 +341,9 @@ fault found there with its fix and the row, bench or run that now covers it.
      - A replica current limit on each array.
      - Scheduled after the specification is built. It stands in
        signoff/pending as current_limit.
+   * - R27
+     - At ff_hot, 2.5 V, a load step 1 ms after power-up undershot 37.6 mV:
+       the path enables switched gates onto the filtered bias lines.
+     - high
+     - No gate on a filtered bias line is switched.
+     - Row load_step_after_power_up, every corner.

@@ -12,5 +12,6 @@ ff_hot, because rhigh falls by a third there.
 Fix. XRF1 is 28 MOhm (16 segments) with the same 110 pF, and XRF2 is 56 MOhm
 (32 segments) with 55 pF. From the simulated R and C of each corner, both lines
 sit near 52 Hz at tt, 87 Hz at ff_hot and 32 Hz at ss_cold. The bypass
-switches still charge the capacitors while both paths are off. The power-up of
-the whole regulator has not yet been run with the larger time constants.
+switches still charge the capacitors while both paths are off. What the
+enables then do to the lines is in the note on the bias lines moved by the
+path enables.

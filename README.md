@@ -129,7 +129,11 @@ from one power-up. Events (a load step, a rail change, a lost rail) start from
 that operating point. Each such bench prints VOUT's error there, held within
 1 % by a row of its own, so that no figure comes from a dead state. The
 start-up and rail-order benches are plain decks, since their power-up is the
-event they measure. No bench runs a stopped transient again.
+event they measure. So is the bench of row load_step_after_power_up
+(`benches/loadstep_power_up.sp`), which ramps every supply and pin from 0 V in
+10 us and steps the load at 1 ms and at 2 ms in the same run, because an
+operating point would put the amplifier's bias-line filters at their final
+level. No bench runs a stopped transient again.
 
 The benches of the CI run of f6884b4, in core-minutes summed over their runs
 from the times of their run folders, are listed below. The whole run took
