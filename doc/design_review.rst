@@ -282,10 +282,10 @@ fault found there with its fix and the row, bench or run that now covers it.
        after their event, and the loop gain is read at 20 points a decade
        from 1 Hz.
      - The run time that .ci/run prints and the README's slowest benches.
-       The CI run of f6884b4 took 34 minutes on 8 cores and 257
-       core-minutes by its run folders, against 323 in the run of c07cddc
-       without a working accuracy bench. It is still above 240, and stands
-       in signoff/pending as ci_time.
+       The CI run of 3f6604f took 55 minutes on 8 cores and 430
+       core-minutes by its run folders, 71 of them in the load-step bench
+       after power-up. It is far above 240, and stands in signoff/pending
+       as ci_time.
    * - R21
      - Every whole-regulator transient stopped somewhere with "timestep too
        small", and every figure came from a retry.

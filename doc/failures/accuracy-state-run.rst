@@ -263,3 +263,13 @@ the end of every sweep a millionth of a step past its last point, and fails on
 a sweep with a point missing.
 
 The bench itself met no "timestep too small" in these runs.
+
+In the CI run of 3f6604f, after error_amp's bias-line enables changed,
+sample 11 at tt gave no figure. The operating point of its reading pass,
+seeded from the power-up's state at 240 us, met a singular matrix at node
+NTOP_16 of the feedback string on its first iteration, and ngspice started
+gmin stepping, which the bench refuses. The feedback string is left out of
+the seeds, so its nodes start from zero. The same sample had given its figure
+in the CI run of f6884b4, and the other 39 samples met the row in the new
+run. No attempt on this failure is recorded yet, and rows accuracy and
+vout_accuracy stand in signoff/pending.

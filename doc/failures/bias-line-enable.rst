@@ -51,6 +51,13 @@ Cost. XMR33S draws its 10 uA from VIN33 while the 3.3 V path is off, so the
 quiescent current on the 1.8 V rail at tt rose from 104.2 to 114.4 uA (iq
 bench, single run). XSF33 drops 18 mV and XSQ18 14 mV at tt.
 
+In the CI run of 3f6604f the row load_step_after_power_up met the limit in
+all 24 runs, worst 27.3 mV at ff_hot at 2.5 V, against 27.1 mV from the
+operating point. In the same run three start-up runs stopped before bias-ok
+rose and one accuracy sample started gmin stepping. Both had given their
+figures on the earlier error_amp, and they are recorded in the notes on the
+npn stops and on the accuracy state run.
+
 Still open. The enable after EN and after a rail change was checked by hand
 runs of copies of the rail-change deck with nb and pb saved, at ff_hot only.
 No row steps the load after such an enable.

@@ -95,6 +95,21 @@ stays in signoff/pending.
    ss_cold gave its figure, and three of the six slow-rail runs stopped in
    the bandgap's QB (at tt, ss_cold and ff_hot). Row startup_slow_rail stays
    in signoff/pending with the attempts above.
+8. In the CI run of 3f6604f, after error_amp's bias-line enables changed
+   (see the note on the bias lines moved by the path enables), three of the
+   24 start-up runs stopped before bias-ok rose, naming QB. At ss_cold at
+   0.47 uF on the 3.3 V rail both codes stopped at 86.1 us, with the step at
+   its 2 us cap and VIN33 at 2.584 V, just short of the 2.6 V comparator,
+   whose output o33 had begun to move. The node voltages saved in a hand run
+   of that deck (bandgap, start-up cell and amplifier bias nodes) show
+   nothing else slewing there, and the bandgap core was still coming up
+   (IBAMP at 0.36 V). At tt at 0.47 uF on the 1.8 V rail at 1.3 V the run stopped at
+   70.8 us, while the same comparator was switching. A hand run of the
+   ss_cold deck with the earlier error_amp ran through, so the change moved
+   the stop into these runs without acting on the bandgap or the start-up
+   cell. Rows startup_settle, startup_overshoot and startup_bias_ok stand in
+   signoff/pending with this record. The load-step deck after power-up,
+   whose supplies ramp in 10 us, gave its figure in all 24 runs.
 
 Carried states. A loop-gain deck that took codes 4, 8 and 12 at both loads
 from one power-up, six states moved through in turn, stopped at tt at

@@ -71,50 +71,51 @@ reverse_rail_change).
 ## Results
 
 The figures below come from the schematic, in the CI run (`.ci/run` on a clean
-clone) of commit f6884b4 on 2026-12-25, which took 34 minutes on 8 cores and
-ended in SIGNOFF FAIL, because three rows that missed were not yet in
-`signoff/pending`; they are there now. They are the worst over the row's
-conditions at each corner. A dash is a corner where a run gave no figure, and
-(-) marks a corner where some runs gave none. Every row that is not met, or has
-no figure somewhere, stands in `signoff/pending` with the reason.
+clone) of commit 3f6604f on 2026-12-25, which took 55 minutes on 8 cores and
+ended in SIGNOFF FAIL, because the rows of three stopped start-up runs and one
+accuracy sample were not yet in `signoff/pending`; they are there now. They
+are the worst over the row's conditions at each corner. A dash is a corner
+where no run gave a figure, and (-) marks a corner where some runs gave none.
+Every row that is not met, or has no figure somewhere, stands in
+`signoff/pending` with the reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| noise, 10 Hz to 100 kHz at 1.2 V, 10 mA | at most 60 uVrms | 36.8 | 32.5 | 40.8 |
-| psrr_10k from the active rail | at least 40 dB | 54.9 | 53.2 | 54.2 |
+| noise, 10 Hz to 100 kHz at 1.2 V, 10 mA | at most 60 uVrms | 36.8 | 32.5 | 40.7 |
+| psrr_10k from the active rail | at least 40 dB | 54.9 | 53.2 | 54.4 |
 | psrr_1meg (stretch) | at least 30 dB | 38.6 | 36.9 | 40.2 |
 | dropout, error at 250 mV headroom | at most 1 % | 0.147 | 0.000 (-) | 0.207 |
-| load_step at 1.2 V | at most 30 mV | 18.7 | 16.9 | 21.2 |
-| load_step_top at 2.5 V and 1.3 V | at most 30 mV | 25.6 | 24.5 | 27.3 |
-| phase_margin, both loads, every capacitor and ESR | at least 45 degrees | 51.9 | 47.5 | 56.7 |
-| phase_margin_codes, codes 4, 8 and 12 | at least 45 degrees | 56.2 | 54.3 | 58.0 |
-| startup_settle, from the start of a 100 us ramp of every supply | at most 2 ms | 0.83 | 1.23 | 0.52 |
-| startup_overshoot | at most 2 % | 0.14 | 0.02 | 0.41 |
-| startup_slow_rail | at most 2 % | 0.05 (-) | 0.004 (-) | 0.18 (-) |
-| startup_trim_settle, trim words 0 and 31 | at most 2 ms | | 1.21 | 0.49 |
-| startup_bias_ok and startup_trim_bias_ok, rises of bias-ok | exactly 1 | 1 | 1 | 1 |
+| load_step at 1.2 V | at most 30 mV | 18.7 | 16.9 | 21.0 |
+| load_step_top at 2.5 V and 1.3 V | at most 30 mV | 25.6 | 24.5 | 27.1 |
+| load_step_after_power_up, at 1 and 2 ms after a 10 us ramp, 1.2 V and the top codes | at most 30 mV | 25.6 | 24.5 | 27.3 |
+| phase_margin, both loads, every capacitor and ESR | at least 45 degrees | 51.9 | 47.5 | 56.5 |
+| phase_margin_codes, codes 4, 8 and 12 | at least 45 degrees | 56.2 | 54.3 | 57.9 |
+| startup_settle, from the start of a 100 us ramp of every supply | at most 2 ms | 0.82 (-) | 1.23 (-) | 0.51 |
+| startup_overshoot | at most 2 % | 0.09 (-) | 0.01 (-) | 0.29 |
+| startup_slow_rail | at most 2 % | 0.011 (-) | 0.00002 | - |
+| startup_trim_settle, trim words 0 and 31 | at most 2 ms | | 1.22 | 0.50 |
+| startup_bias_ok and startup_trim_bias_ok, rises of bias-ok | exactly 1 | 1 (-) | 1 (-) | 1 |
 | reverse_rail_change, peak into VIN18 | at most 10 uA | 0 | 0 | 0 |
-| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.35 | 1.21 | 1.29 |
-| rail_change, both directions, 1 uF and 0.47 uF | at most 30 mV | 8.8 | 13.3 | 11.8 |
-| rail_order, peak into OUT while VIN33 is absent | at most 10 uA | 4.24 | - | 1.57 |
-| accuracy after trim, 40 samples | at most 1.5 % | 0.664 | | |
-| untrimmed_spread, 40 samples (reported) | | 3.81 | | |
+| reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.23 | 1.21 | 1.19 |
+| rail_change, both directions, 1 uF and 0.47 uF | at most 30 mV | 7.3 | 10.3 | 9.3 |
+| rail_order, peak into OUT while VIN33 is absent | at most 10 uA | 4.25 | 2.82 | 1.58 |
+| accuracy after trim, 40 samples | at most 1.5 % | 0.664 (-) | | |
+| untrimmed_spread, 40 samples (reported) | | 3.81 (-) | | |
 | function_typical | at most 1.5 % | 0.154 | | |
 | function_trimmed | at most 1.5 % | 0.281 | 0.099 | 0.249 |
-| quiescent, no load | at most 150 uA | 104.2 | | |
+| quiescent, no load | at most 150 uA | 114.4 | | |
 | VOUT rows, error at each bench's operating point | at most 1 % | 0.18 | 0.37 | 0.24 |
 
-The 40 mismatch samples trimmed to words 2 to 30, so at least one word of range
-is left at each end, and each sample's passes agreed on VREF within the
-printed resolution of about 2 ppm. At ss_cold on the 3.3 V rail the dropout
-bench's operating point at the headroom fell back to ngspice's transient
-operating point, and the run was failed (see the note on the dropout sweep).
-Three of the six slow-rail start-up runs stopped with "timestep too small" in
-the bandgap's npn13G2 (see the note on the npn stops). The rail-order bench
-gave no figure at ss_cold: its operating point with VIN33 absent failed on the
-1.8 V rail, and on the 3.3 V rail its window closed at 0 s. The deck now starts
-from every node at 0 V with VIN18 up, and single-corner runs of it gave 4.24,
-2.82 and 1.57 uA at tt, ss_cold and ff_hot. The run writes the whole table to
+The 39 mismatch samples that gave a figure trimmed to words 2 to 30, so at
+least one word of range is left at each end. Sample 11 gave none, because the
+operating point of its reading pass started gmin stepping, which the bench
+refuses (see the note on the accuracy state run). At ss_cold on the 3.3 V rail
+the dropout bench's operating point at the headroom fell back to ngspice's
+transient operating point, and the run was failed (see the note on the dropout
+sweep). Three of the 24 start-up runs and three of the six slow-rail runs
+stopped with "timestep too small" in the bandgap's npn13G2 (see the note on
+the npn stops). The quiescent current is highest on the 1.8 V rail, where the
+3.3 V path's replica sink keeps its 10 uA. The run writes the whole table to
 `build/signoff/polaris_ldo/spec/table.md`.
 
 The regulator has parts with two stable states by design (the bandgap with
@@ -135,23 +136,24 @@ event they measure. So is the bench of row load_step_after_power_up
 operating point would put the amplifier's bias-line filters at their final
 level. No bench runs a stopped transient again.
 
-The benches of the CI run of f6884b4, in core-minutes summed over their runs
+The benches of the CI run of 3f6604f, in core-minutes summed over their runs
 from the times of their run folders, are listed below. The whole run took
-257 core-minutes, above the 240 that a 2-core machine allows in CI's time
-(item ci_time in `signoff/pending`). A power-up costs about a minute, nearly
-all of it in its switching events.
+430 core-minutes, far above the 240 that a 2-core machine allows in CI's time
+(item ci_time in `signoff/pending`). A power-up at tt took about 1.6 minutes
+in a run beside one other, nearly all of it in its switching events.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| accuracy | 43 | 68.9 |
-| startup | 34 | 60.5 |
-| stability | 21 | 30.7 |
-| rail_change | 6 | 29.9 |
-| reverse | 6 | 18.6 |
-| loadstep | 6 | 15.9 |
-| dropout, noise, psrr | 6 each | 8.5, 8.0 and 7.3 |
-| rail_order, regulation, iq | 6, 2 and 2 | 4.8, 2.0 and 1.9 |
-| whole run | | 257 |
+| accuracy | 43 | 91.4 |
+| startup | 34 | 83.3 |
+| loadstep_power_up | 24 | 71.0 |
+| stability | 21 | 43.4 |
+| rail_change | 6 | 43.0 |
+| reverse | 6 | 33.8 |
+| loadstep | 6 | 21.2 |
+| dropout, noise, psrr | 6 each | 10.8, 9.0 and 9.0 |
+| rail_order, iq, regulation | 6, 2 and 2 | 7.6, 3.1 and 3.0 |
+| whole run | | 430 |
 
 ## Set-up and use
 
