@@ -34,16 +34,17 @@ set num_threads=1
 save v(out)
 tran 20n 2.035m 0 1u
 
-* VOUT before the step at 2 ms, by when the part has started at every corner
-meas tran vout avg v(out) from=1.995m to=2m
-let vout_err = 100*abs(vout - vset)/vset
-echo "vout_err_pct = $&vout_err"
-
-* undershoot of each step
+* VOUT before each step and its lowest level after it
 meas tran vbefore1 avg v(out) from=0.995m to=1m
 meas tran vmin1 min v(out) from=1m to=1.03m
 meas tran vbefore2 avg v(out) from=1.995m to=2m
 meas tran vmin2 min v(out) from=2m to=2.035m
+
+* error before the step at 2 ms, by when the part has started at every corner
+let vout_err = 100*abs(vbefore2 - vset)/vset
+echo "vout_err_pct = $&vout_err"
+
+* undershoot of each step
 let under1 = 1000*(vbefore1 - vmin1)
 let under2 = 1000*(vbefore2 - vmin2)
 echo "undershoot_1ms_mv = $&under1"
