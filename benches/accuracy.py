@@ -96,11 +96,13 @@ STATE_LEVEL = re.compile(rf"^\.ic v\((\S+)\) = ({NUMBER})\s*$", re.MULTILINE)
 SHIFTER_NODES = re.compile(r"^\.nodeset v\((?:xdut\.xl\w+\.\S+|xdut\.(?:t\d|s\d)b?|xdut\.(?:enl|rsel)b?"
                            r"|trim\d|pt\d|vsel\d|pv\d|en|pen|rail_sel|prs)\) = .*\n", re.MULTILINE)
 
-# Leave the feedback string and the resistors' thermal nodes out too, since Newton solves them in
-# one step from OUT. In each iteration that holds the nodesets, ngspice clears the matrix row of
-# every nodeset against every node, and with these nodes in, that took two thirds of an operating
-# point's time.
-LINEAR_NODES = re.compile(r"^\.nodeset v\((?:xdut\.xfb\.\S+|\S+\.dt)\) = .*\n", re.MULTILINE)
+# Leave the resistors' thermal nodes out too. Self-heating is off, so they stay at zero. In each
+# iteration that holds the nodesets, ngspice clears the matrix row of every nodeset against every
+# node, and with these nodes and the feedback string's in, that took two thirds of an operating
+# point's time. Keep the feedback string's nodes. Left at zero under a seeded OUT, the reading
+# point of tt sample 11 met a singular matrix at a string node on its first iteration and started
+# gmin stepping. Seeded, it converged.
+THERMAL_NODES = re.compile(r"^\.nodeset v\(\S+\.dt\) = .*\n", re.MULTILINE)
 
 # nodes of the rail driver's off senses and of the enable gates they drive, and the difference
 # between the two light states above which such a node's half-way value is a poor seed
@@ -396,7 +398,7 @@ def write_nodesets(name, values, workdir):
     """Write node voltages as a nodeset file and return its name."""
     text = "".join(f".nodeset v({node}) = {value:.6g}\n" for node, value in values.items())
     path = workdir / f"{name}.nodeset"
-    path.write_text(LINEAR_NODES.sub("", SHIFTER_NODES.sub("", text)))
+    path.write_text(THERMAL_NODES.sub("", SHIFTER_NODES.sub("", text)))
     return path.name
 
 

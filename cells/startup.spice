@@ -70,6 +70,11 @@ XNA33 da33 tap33 tail33 VSS sg13_hv_nmos w=4u l=2u ng=1
 XNB33 o33 VBG tail33 VSS sg13_hv_nmos w=4u l=2u ng=1
 XPA33 da33 da33 VIN33 VIN33 sg13_hv_pmos w=2u l=4u ng=1
 XPB33 o33 da33 VIN33 VIN33 sg13_hv_pmos w=2u l=4u ng=1
+* Holds the output at "VIN33 low" while the core current check is low, so that the comparator
+* reads VIN33 only against a VBG in range. Without it the comparator reads VIN33 ok from 1.7 V at
+* ss_cold against a VBG still on its way up, and clears some 50 ns after curok rises, a runt on
+* SELOK that sets the VMAX18 selector. Minimum size, it overpowers the sub-uA output.
+XNG33 o33 curb VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * VIN18 comparator
 XNA18 da18 tap18 tail18 VSS sg13_hv_nmos w=4u l=2u ng=1

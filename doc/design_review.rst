@@ -347,3 +347,10 @@ fault found there with its fix and the row, bench or run that now covers it.
      - high
      - No gate on a filtered bias line is switched.
      - Row load_step_after_power_up, every corner.
+   * - R28
+     - At ss_cold the VIN33 comparator read VIN33 ok from 1.7 V against a VBG
+       still low, and as curok rose a runt on SELOK set the VMAX18 selector.
+     - medium
+     - The comparator's output is held low while curok is low.
+     - A power-up at ss_cold on the 3.3 V rail with the comparator and SELOK
+       saved (note on the npn stops, attempt 9).

@@ -243,12 +243,13 @@ def test_state_becomes_nodesets(tmp_path):
     assert ".nodeset v(out) = 1.2" in text and ".ic " not in text
 
 
-def test_nodesets_leave_out_the_level_shifters_pins_and_linear_nodes(tmp_path):
+def test_nodesets_leave_out_the_level_shifters_pins_and_thermal_nodes(tmp_path):
     shifters = ["xdut.xlt3.x1", "xdut.xlv0.xc1.1", "xdut.xlen.ab", "xdut.t4b", "xdut.s2", "xdut.rselb", "xdut.enl",
                 "trim0", "pt2", "vsel3", "pv1", "en", "pen", "rail_sel", "prs"]
-    linear = ["xdut.xfb.tap3", "xdut.xfb.n8_1", "xdut.xfb.xr216.dt", "xdut.xbg.xr2b.dt", "xdut.xrd.xra1.dt"]
-    kept = ["xdut.vref", "xdut.xbg.qb", "xdut.gate33", "xdut.xrd.d33", "xdut.sense", "vin18"]
-    nodes = shifters + linear + kept
+    thermal = ["xdut.xfb.xr216.dt", "xdut.xbg.xr2b.dt", "xdut.xrd.xra1.dt"]
+    kept = ["xdut.vref", "xdut.xbg.qb", "xdut.gate33", "xdut.xrd.d33", "xdut.sense", "vin18", "xdut.xfb.tap3",
+            "xdut.xfb.n8_1", "xdut.xfb.ntop_16"]
+    nodes = shifters + thermal + kept
     (tmp_path / "state18.ic").write_text(state(5.5e-4) + "".join(f".ic v({node}) = 0.5\n" for node in nodes))
     accuracy.nodesets("state18", 5.5e-4, 5.5e-4, tmp_path)
     nodes = re.findall(r"^\.nodeset v\((\S+)\)", (tmp_path / "state18.nodeset").read_text(), re.MULTILINE)

@@ -28,12 +28,14 @@ points on the 3.3 V rail solved from states written at 200, 300, 450, 600 and
 number of iterations, so neither state needs VREF or OUT settled.
 
 The level shifters and the pins are left out of the nodesets, so that one state
-seeds both the reading word and the trim word. The feedback string and the
-thermal nodes of the resistors are left out too, since Newton solves them in
-one step from OUT. In each iteration that holds the nodesets, ngspice clears
-the matrix row of every nodeset against every node. With these nodes in, that
-took two thirds of an operating point's time, and an operating point took
-2.7 s instead of 1.1 s.
+seeds both the reading word and the trim word. The thermal nodes of the
+resistors are left out too. Self-heating is off, so they stay at zero. In each
+iteration that holds the nodesets, ngspice clears the matrix row of every
+nodeset against every node. With these nodes and the feedback string's in,
+that took two thirds of an operating point's time, and an operating point took
+2.7 s instead of 1.1 s. The feedback string's nodes are seeded (see the last
+failure below). With them in, the reading pass at tt nominal took 2.3 s, as
+without them.
 
 Passes
 ------
@@ -271,5 +273,18 @@ NTOP_16 of the feedback string on its first iteration, and ngspice started
 gmin stepping, which the bench refuses. The feedback string is left out of
 the seeds, so its nodes start from zero. The same sample had given its figure
 in the CI run of f6884b4, and the other 39 samples met the row in the new
-run. No attempt on this failure is recorded yet, and rows accuracy and
-vout_accuracy stand in signoff/pending.
+run.
+
+Attempt 1. The feedback string's nodes, all but their thermal nodes, are now
+in the seeds. In a copy of the CI run folder of sample 11, the reading pass
+with them seeded converged without gmin stepping (VOUT 1.2046 V at the reading
+word). A run of the bench through signoff at tt with samples 1 to 11
+(`signoff sim signoff/polaris_ldo.toml accuracy --corner tt --samples 11`)
+gave a figure for every sample: sample 11 an err_pct of 0.231 % at trim word
+15, and samples 1 to 10 and the nominal run the same err_pct and trim words
+as in the CI run of 3f6604f. A later run of all 40 samples at tt, on the cells
+with the start-up cell's comparator hold XNG33, gave a figure for every
+sample: err_pct 0.536 % worst (sample 10), untrimmed_pct 0.033 to 3.905 %,
+trim words 2 to 29, redraw_ppm 2.0 at most and vout_err_pct 0.151 % at most.
+The same seeds gave other figures than in the earlier runs (sample 5
+0.391 % against 0.664 %), so the mismatch draws changed with the netlist.

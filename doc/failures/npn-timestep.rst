@@ -111,6 +111,44 @@ stays in signoff/pending.
    signoff/pending with this record. The load-step deck after power-up,
    whose supplies ramp in 10 us, gave its figure in all 24 runs.
 
+9. A hand run of the stopped ss_cold deck (0.47 uF, 3.3 V rail, code 0) with
+   every vector saved ran to the same stop at 86.13 us. It showed a fault of
+   the start-up cell before the stop. VBG stays near 0 V until VIN33 reaches
+   about 2.0 V, and the VIN33 comparator, whose bias needs no core current,
+   read tap33 above that VBG: v33ok was high from 57 us (VIN33 1.7 V) to
+   75.15 us. The core current check rose at 75.0 to 75.1 us, some 50 ns before
+   v33ok cleared, so SELOK gave a runt (0.5 V in the saved points) that set the
+   VMAX18 selector (GA fell to -0.15 V). The stop came later, at the true
+   crossing. XNG33 now holds the comparator's output low while curok is low
+   (design-review row R28). In a run with the comparator and SELOK saved,
+   v33ok stayed low from 33 us to the crossing at 88.8 us, and SELOK stayed
+   low at 75 us. Single-corner runs of the start-up bench on these cells
+   (`signoff sim signoff/polaris_ldo.toml startup --corner C`):
+
+   - tt and ff_hot: all eight start-up runs and both trim-word runs gave
+     their figures, including the tt run that had stopped at 70.8 us.
+   - ss_cold: three of the eight start-up runs stopped, naming QB: 0.47 uF on
+     the 3.3 V rail at code 15 at 86.1 us, 2.2 uF on the 3.3 V rail at code 0
+     at 86.0 us, and 2.2 uF on the 1.8 V rail at 1.3 V at 27.1 us. The run at
+     0.47 uF, code 0, that had stopped at 86.1 us ran through.
+   - Slow rail: tt at 0.47 uF stopped at 0.854 ms (QB), ff_hot at 2.2 uF at
+     1.069 ms (QB) and ss_cold at 2.2 uF at 86.4 us (Q1). The other three gave
+     their figures.
+
+   The hold removes a runt on SELOK, but not the stops, which moved between
+   runs. It is the third change to the circuit made on the stop at the VIN33
+   comparator at ss_cold, after attempts 5 and 6, so rows startup_settle,
+   startup_overshoot, startup_bias_ok and startup_slow_rail stay in
+   signoff/pending with this record. In the slow-rail run at tt the saved
+   vectors showed the rail driver's comparator deciding at the stop: OLB fell
+   at a growing rate through 2.93 V with the step at its 2 us cap, as VIN18
+   (0.154 V) rose past OUT (0 V). The stop at 27.1 us came as VIN33 passed
+   0.8 V. Below about 1 V the start-up cell's logic is not yet defined: at
+   ss_cold SELOK rose with VIN33 from about 24 us and fell by 36 us (VIN33
+   0.7 to 1.0 V) in both forms of the cell, and bias-ok, saved only in the
+   run with the hold, did the same (0.81 V at 27 us). This is item
+   bias_ok_below_1v in signoff/pending.
+
 Carried states. A loop-gain deck that took codes 4, 8 and 12 at both loads
 from one power-up, six states moved through in turn, stopped at tt at
 2.10984 ms, just before its fourth move at 2.11 ms, naming the RAIL_SEL
