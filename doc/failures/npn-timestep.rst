@@ -149,6 +149,17 @@ stays in signoff/pending.
    run with the hold, did the same (0.81 V at 27 us). This is item
    bias_ok_below_1v in signoff/pending.
 
+   The CI run of 4bd3984, with the hold, gave the same start-up and slow-rail
+   stops as the single-corner runs above. In it the rail-order run at ss_cold
+   on the 1.8 V rail, a second-order gear run that had given its figure in
+   the CI run of 3f6604f, stopped at 1.0327 ms naming QB, as VIN33 passed
+   0.98 V in its ramp. A hand run of that deck with every vector saved
+   stopped at the same time. Its last points showed the current check leaving
+   the undefined state below 1 V: curb, the gate of XNG33, rose through 0.48 V
+   while SELOK and bias-ok still stood at VIN33 and the VMAX18 selector's
+   GA was low. Row rail_order stands in signoff/pending with this record, and
+   no attempt on this stop is recorded yet.
+
 Carried states. A loop-gain deck that took codes 4, 8 and 12 at both loads
 from one power-up, six states moved through in turn, stopped at tt at
 2.10984 ms, just before its fourth move at 2.11 ms, naming the RAIL_SEL

@@ -71,10 +71,9 @@ reverse_rail_change).
 ## Results
 
 The figures below come from the schematic, in the CI run (`.ci/run` on a clean
-clone) of commit 3f6604f on 2026-12-25, which took 55 minutes on 8 cores and
-ended in SIGNOFF FAIL, because the rows of three stopped start-up runs and one
-accuracy sample were not yet in `signoff/pending`; they are there now. They
-are the worst over the row's conditions at each corner. A dash is a corner
+clone) of commit 4bd3984 on 2026-12-25, which took 39 minutes on 8 cores and
+ended in SIGNOFF FAIL, because the row of a stopped rail-order run was not yet
+in `signoff/pending`; it is there now. They are the worst over the row's conditions at each corner. A dash is a corner
 where no run gave a figure, and (-) marks a corner where some runs gave none.
 Every row that is not met, or has no figure somewhere, stands in
 `signoff/pending` with the reason.
@@ -90,31 +89,30 @@ Every row that is not met, or has no figure somewhere, stands in
 | load_step_after_power_up, at 1 and 2 ms after a 10 us ramp, 1.2 V and the top codes | at most 30 mV | 25.6 | 24.5 | 27.3 |
 | phase_margin, both loads, every capacitor and ESR | at least 45 degrees | 51.9 | 47.5 | 56.5 |
 | phase_margin_codes, codes 4, 8 and 12 | at least 45 degrees | 56.2 | 54.3 | 57.9 |
-| startup_settle, from the start of a 100 us ramp of every supply | at most 2 ms | 0.82 (-) | 1.23 (-) | 0.51 |
-| startup_overshoot | at most 2 % | 0.09 (-) | 0.01 (-) | 0.29 |
-| startup_slow_rail | at most 2 % | 0.011 (-) | 0.00002 | - |
+| startup_settle, from the start of a 100 us ramp of every supply | at most 2 ms | 0.82 | 1.23 (-) | 0.51 |
+| startup_overshoot | at most 2 % | 0.09 | 0.01 (-) | 0.29 |
+| startup_slow_rail | at most 2 % | 0.044 (-) | 0.00001 (-) | 0.098 (-) |
 | startup_trim_settle, trim words 0 and 31 | at most 2 ms | | 1.22 | 0.50 |
-| startup_bias_ok and startup_trim_bias_ok, rises of bias-ok | exactly 1 | 1 (-) | 1 (-) | 1 |
+| startup_bias_ok and startup_trim_bias_ok, rises of bias-ok | exactly 1 | 1 | 1 (-) | 1 |
 | reverse_rail_change, peak into VIN18 | at most 10 uA | 0 | 0 | 0 |
 | reverse_rail_loss, peak into VIN18 | at most 10 uA | 1.23 | 1.21 | 1.19 |
 | rail_change, both directions, 1 uF and 0.47 uF | at most 30 mV | 7.3 | 10.3 | 9.3 |
-| rail_order, peak into OUT while VIN33 is absent | at most 10 uA | 4.25 | 2.82 | 1.58 |
-| accuracy after trim, 40 samples | at most 1.5 % | 0.664 (-) | | |
-| untrimmed_spread, 40 samples (reported) | | 3.81 (-) | | |
+| rail_order, peak into OUT while VIN33 is absent | at most 10 uA | 2.49 | 2.83 (-) | 1.61 |
+| accuracy after trim, 40 samples | at most 1.5 % | 0.536 | | |
+| untrimmed_spread, 40 samples (reported) | | 3.91 | | |
 | function_typical | at most 1.5 % | 0.154 | | |
 | function_trimmed | at most 1.5 % | 0.281 | 0.099 | 0.249 |
 | quiescent, no load | at most 150 uA | 114.4 | | |
 | VOUT rows, error at each bench's operating point | at most 1 % | 0.18 | 0.37 | 0.24 |
 
-The 39 mismatch samples that gave a figure trimmed to words 2 to 30, so at
-least one word of range is left at each end. Sample 11 gave none, because the
-operating point of its reading pass started gmin stepping, which the bench
-refuses (see the note on the accuracy state run). At ss_cold on the 3.3 V rail
+The 40 mismatch samples trimmed to words 2 to 29, so at least one word of
+range is left at each end. At ss_cold on the 3.3 V rail
 the dropout bench's operating point at the headroom fell back to ngspice's
 transient operating point, and the run was failed (see the note on the dropout
-sweep). Three of the 24 start-up runs and three of the six slow-rail runs
-stopped with "timestep too small" in the bandgap's npn13G2 (see the note on
-the npn stops). The quiescent current is highest on the 1.8 V rail, where the
+sweep). Three of the 24 start-up runs, all at ss_cold, three of the six
+slow-rail runs and the rail-order run at ss_cold on the 1.8 V rail stopped
+with "timestep too small" in the bandgap's npn13G2 (see the note on the npn
+stops). The quiescent current is highest on the 1.8 V rail, where the
 3.3 V path's replica sink keeps its 10 uA. The run writes the whole table to
 `build/signoff/polaris_ldo/spec/table.md`.
 
@@ -136,24 +134,24 @@ event they measure. So is the bench of row load_step_after_power_up
 operating point would put the amplifier's bias-line filters at their final
 level. No bench runs a stopped transient again.
 
-The benches of the CI run of 3f6604f, in core-minutes summed over their runs
+The benches of the CI run of 4bd3984, in core-minutes summed over their runs
 from the times of their run folders, are listed below. The whole run took
-430 core-minutes, far above the 240 that a 2-core machine allows in CI's time
+313 core-minutes, above the 240 that a 2-core machine allows in CI's time
 (item ci_time in `signoff/pending`). A power-up at tt took about 1.6 minutes
 in a run beside one other, nearly all of it in its switching events.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| accuracy | 43 | 91.4 |
-| startup | 34 | 83.3 |
-| loadstep_power_up | 24 | 71.0 |
-| stability | 21 | 43.4 |
-| rail_change | 6 | 43.0 |
-| reverse | 6 | 33.8 |
-| loadstep | 6 | 21.2 |
-| dropout, noise, psrr | 6 each | 10.8, 9.0 and 9.0 |
-| rail_order, iq, regulation | 6, 2 and 2 | 7.6, 3.1 and 3.0 |
-| whole run | | 430 |
+| accuracy | 43 | 82.3 |
+| loadstep_power_up | 24 | 53.0 |
+| startup | 34 | 51.2 |
+| stability | 21 | 32.4 |
+| rail_change | 6 | 30.9 |
+| reverse | 6 | 18.1 |
+| loadstep | 6 | 15.3 |
+| dropout, noise, psrr | 6 each | 8.4, 6.6 and 6.3 |
+| rail_order, iq, regulation | 6, 2 and 2 | 4.1, 2.3 and 2.2 |
+| whole run | | 313 |
 
 ## Set-up and use
 
